@@ -1,0 +1,89 @@
+Bazel modulator at a DC input of +0.25 full scale
+.include $ROOT/circuit/modulator.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+* Both supplies ramp over 10 us while the clock runs, so every latch and pump starts from a
+* defined state.
+vdd vdd 0 pwl(0 0 10u {vdd})
+vlogic vdd_logic 0 pwl(0 0 10u {vdd_logic})
+
+* REFERENCES
+vrefp refp_src 0 pwl(0 0 10u {vdd})
+vrefn refn_src 0 0
+vvcm vcm_src 0 pwl(0 0 10u {vdd/4})
+rrefp refp_src refp 1k
+rrefn refn_src refn 1k
+rvcm vcm_src vcm 1k
+
+* INPUT, +0.25 FULL SCALE AT A vdd/2 COMMON MODE
+vinp inp_src 0 pwl(0 0 10u {0.625*vdd})
+vinn inn_src 0 pwl(0 0 10u {0.375*vdd})
+rinp inp_src inp 10k
+rinn inn_src inn 10k
+
+* CLOCK, 256 KHZ
+vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 1948.125n 3906.25n)
+rclk clk_src clk 1k
+
+xdut inp inn refp refn vcm clk bit clk_logic vdd vdd_logic 0 modulator
+
+* DECIMATOR INPUTS
+* One sg13g2_inv_1 on each shifter output stands in for a flip-flop pin of the decimator. Its
+* input (2.9 fF in the kit's Liberty) matches the clock pin of sg13g2_dfrbp_1 (2.8 fF) and
+* exceeds its D pin (1.5 fF), at 2 devices instead of 30.
+xbitload bitn bit vdd_logic 0 sg13g2_inv_1
+xclkload clkn clk_logic vdd_logic 0 sg13g2_inv_1
+
+* START
+* C1 and C2 start at vcm. The common mode otherwise needs about 30 cycles a time constant to
+* come up from 0 V, longer than the settling window.
+.ic v(xdut.v1p)={vdd/4} v(xdut.v1n)={vdd/4} v(xdut.v2p)={vdd/4} v(xdut.v2n)={vdd/4}
++ v(xdut.xint1.xc1p.1)={vdd/4} v(xdut.xint1.xc1n.1)={vdd/4}
++ v(xdut.xint2.xc2p.1)={vdd/4} v(xdut.xint2.xc2n.1)={vdd/4}
+
+.control
+set num_threads=1
+save v(clk) v(xdut.q) v(xdut.valid) v(vdd) v(refp_src) v(vcm_src) v(vdd_logic) v(vcm)
++ v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
++ i(vdd) i(vrefp) i(vrefn) i(vvcm) i(vlogic)
+tran 10n 1250u uic
+
+* BITSTREAM
+* 64 settling and 256 counted cycles, read by scripts/density.py.
+wrdata modulator_waves.txt v(clk) v(xdut.q) v(xdut.valid)
+
+* POWER OVER THE COUNTED CYCLES
+* Each source's voltage times the current it delivers. refn sits at 0 V and adds nothing.
+let p_vdd = -v(vdd)*i(vdd)
+let p_refp = -v(refp_src)*i(vrefp)
+let p_vcm = -v(vcm_src)*i(vvcm)
+let p_logic = -v(vdd_logic)*i(vlogic)
+let analog_w = 0
+let refp_w = 0
+let vcm_w = 0
+let logic_w = 0
+meas tran analog_w avg p_vdd from=250u to=1250u
+meas tran refp_w avg p_refp from=250u to=1250u
+meas tran vcm_w avg p_vcm from=250u to=1250u
+meas tran logic_w avg p_logic from=250u to=1250u
+let power_uw = 1e6*(analog_w + refp_w + vcm_w)
+let power_vdd_uw = 1e6*analog_w
+let power_refp_uw = 1e6*refp_w
+let power_vcm_uw = 1e6*vcm_w
+let power_logic_uw = 1e6*logic_w
+
+* COMMON MODES
+* Mean over the counted cycles, against the vcm the blocks see.
+let cm1 = 0.5*(v(xdut.v1p) + v(xdut.v1n)) - v(vcm)
+let cm2 = 0.5*(v(xdut.v2p) + v(xdut.v2n)) - v(vcm)
+let cm1_v = 1
+let cm2_v = 1
+meas tran cm1_v avg cm1 from=250u to=1250u
+meas tran cm2_v avg cm2 from=250u to=1250u
+let cm1_mv = 1e3*cm1_v
+let cm2_mv = 1e3*cm2_v
+
+print power_uw power_vdd_uw power_refp_uw power_vcm_uw power_logic_uw cm1_mv cm2_mv
+.endc
+.end

@@ -1,0 +1,150 @@
+switch leakage: every booster-driven switch of integrator1 held off by its doubler, in the orientation it meets
+
+* Device sizes follow circuit/integrator1.sp. The p and n sides use identical devices, so one
+* side is shown, with both off orientations of each switch where the worse one is not obvious.
+.param win=0.6u wrefn=0.3u wrefp=0.5u wstack=0.5u
+
+* SUPPLY AND NODES
+* Input extremes are vdd/2 +- vdd/4. Plates are taken over 0 to vdd, the range they hold
+* while a switch is off for a long time.
+vdd vdd 0 {vdd}
+vhi hi_src 0 {3*vdd/4}
+vlo lo_src 0 {vdd/4}
+vtop top_src 0 {vdd}
+vbot bot_src 0 0
+vcm vcm_src 0 {vdd/4}
+rhi hi_src hi 10k
+rlo lo_src lo 10k
+rtop top_src top 1k
+rbot bot_src bot 1k
+rcm vcm_src vcm 1k
+
+* MIDDLE NODE BELOW GROUND
+* A stack middle released alone would start phase 2 near vcm + vin - refp. The stack switches
+* close together, so it stays near (vcm + v1)/2 instead. The -0.3 V case is forward conduction
+* of an NMOS with its gate at 0 V, and is printed apart as middle_na.
+vneg neg_src 0 -0.3
+rneg neg_src neg 1k
+
+* GATES
+* Each gate is held off by a doubler, as in the modulator: the NMOS gates by a doubler whose
+* input is low, the refp PMOS gates by one whose input is high, refreshed by the 256 kHz clock.
+vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 1948.125n 3906.25n)
+rclk clk_src clk 1k
+xdnoff 0 goff clk vdd 0 doubler cpump=15u
+xdpoff vdd gpoff clk vdd 0 doubler cpump=15u
+
+* INPUT SWITCH, HIGH INPUT AGAINST A PLATE AT 0
+vain1 hi ain1 0
+vpin1 bot pin1 0
+xmin1 pin1 goff ain1 0 sg13_lv_nmos w={win} l=0.13u ng=1 as={win*0.34u} ad={win*0.34u} ps={2*(win+0.34u)} pd={2*(win+0.34u)}
+
+* INPUT SWITCH, LOW INPUT AGAINST A PLATE AT VDD
+vain2 lo ain2 0
+vpin2 top pin2 0
+xmin2 pin2 goff ain2 0 sg13_lv_nmos w={win} l=0.13u ng=1 as={win*0.34u} ad={win*0.34u} ps={2*(win+0.34u)} pd={2*(win+0.34u)}
+
+* REFN SWITCH, PLATE AT VDD
+varn bot arn 0
+vprn top prn 0
+xmrn prn goff arn 0 sg13_lv_nmos w={wrefn} l=0.13u ng=1 as={wrefn*0.34u} ad={wrefn*0.34u} ps={2*(wrefn+0.34u)} pd={2*(wrefn+0.34u)}
+
+* REFP SWITCH, PLATE AT 0
+varp top arp 0
+vprp bot prp 0
+xmrp prp gpoff arp vdd sg13_lv_pmos w={wrefp} l=0.13u ng=1 as={wrefp*0.34u} ad={wrefp*0.34u} ps={2*(wrefp+0.34u)} pd={2*(wrefp+0.34u)}
+
+* VCM STACK SWITCH, PLATE AT REFN
+vav1 vcm av1 0
+vpv1 bot pv1 0
+xmv1 pv1 goff av1 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
+
+* VCM STACK SWITCH, PLATE AT REFP
+vav2 vcm av2 0
+vpv2 top pv2 0
+xmv2 pv2 goff av2 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
+
+* MIDDLE STACK SWITCH, HIGH INPUT PLATE AGAINST A REF PLATE AT REFN
+vam1 hi am1 0
+vpm1 bot pm1 0
+xmm1 pm1 goff am1 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
+
+* MIDDLE STACK SWITCH, LOW INPUT PLATE AGAINST A REF PLATE AT REFP
+vam2 lo am2 0
+vpm2 top pm2 0
+xmm2 pm2 goff am2 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
+
+* OUTPUT STACK SWITCH, HIGH INPUT PLATE AGAINST C1 AT 0
+vao1 hi ao1 0
+vpo1 bot po1 0
+xmo1 po1 goff ao1 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
+
+* OUTPUT STACK SWITCH, LOW INPUT PLATE AGAINST C1 AT VDD
+vao2 lo ao2 0
+vpo2 top po2 0
+xmo2 po2 goff ao2 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
+
+* MIDDLE NODE AT -0.3 V: INPUT SWITCH AND REFN SWITCH
+vaxin hi axin 0
+vpxin neg pxin 0
+xmxin pxin goff axin 0 sg13_lv_nmos w={win} l=0.13u ng=1 as={win*0.34u} ad={win*0.34u} ps={2*(win+0.34u)} pd={2*(win+0.34u)}
+vaxrn bot axrn 0
+vpxrn neg pxrn 0
+xmxrn pxrn goff axrn 0 sg13_lv_nmos w={wrefn} l=0.13u ng=1 as={wrefn*0.34u} ad={wrefn*0.34u} ps={2*(wrefn+0.34u)} pd={2*(wrefn+0.34u)}
+
+.control
+set num_threads=1
+tran 10n 20u
+let last = length(time) - 1
+
+* Each switch is read at its driving node and at its plate, and the larger is kept, since the
+* plate side also carries the junction leakage.
+let leak = vector(22)
+let leak[0] = abs(i(vain1)[last])
+let leak[1] = abs(i(vpin1)[last])
+let leak[2] = abs(i(vain2)[last])
+let leak[3] = abs(i(vpin2)[last])
+let leak[4] = abs(i(varn)[last])
+let leak[5] = abs(i(vprn)[last])
+let leak[6] = abs(i(varp)[last])
+let leak[7] = abs(i(vprp)[last])
+let leak[8] = abs(i(vav1)[last])
+let leak[9] = abs(i(vpv1)[last])
+let leak[10] = abs(i(vav2)[last])
+let leak[11] = abs(i(vpv2)[last])
+let leak[12] = abs(i(vam1)[last])
+let leak[13] = abs(i(vpm1)[last])
+let leak[14] = abs(i(vam2)[last])
+let leak[15] = abs(i(vpm2)[last])
+let leak[16] = abs(i(vao1)[last])
+let leak[17] = abs(i(vpo1)[last])
+let leak[18] = abs(i(vao2)[last])
+let leak[19] = abs(i(vpo2)[last])
+let leak[20] = abs(i(vpxin)[last])
+let leak[21] = abs(i(vpxrn)[last])
+let leak = 1e9*leak
+let part = leak[0,3]
+let input_na = vecmax(part)
+let part = leak[4,5]
+let refn_na = vecmax(part)
+let part = leak[6,7]
+let refp_na = vecmax(part)
+let part = leak[8,11]
+let stack_vcm_na = vecmax(part)
+let part = leak[12,15]
+let stack_middle_na = vecmax(part)
+let part = leak[16,19]
+let stack_out_na = vecmax(part)
+let part = leak[0,19]
+let leak_na = vecmax(part)
+let part = leak[20,21]
+let middle_na = vecmax(part)
+if time[last] lt 19.99e-6
+  let leak_na = 1e6
+end
+let gate_nmos_v = v(goff)[last]
+let gate_pmos_v = v(gpoff)[last]
+print input_na refn_na refp_na stack_vcm_na stack_middle_na stack_out_na leak_na middle_na gate_nmos_v gate_pmos_v
+.endc
+
+.end

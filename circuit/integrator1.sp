@@ -1,0 +1,74 @@
+* Series-stacked passive first integrator
+
+* Each side has two Cs that sample (input - reference) in phase 1. In phase 2 they are
+* stacked in series from vcm to C1, so twice the sampled voltage shares with C1 through Cs/2.
+* ph1e is not used inside: the four DAC gates arrive already gated with it. The port stays so
+* that the list matches the other blocks' view of this one.
+
+.subckt integrator1 inp inn refp refn vcm ph1 ph1e ph2 dacnp dacnn dacpp dacpn outp outn vdd vss
+
+* P SIDE CAPACITORS
+* Cs is one 14.14 um unit (0.3 pF). The MIM lower plate goes to the ref plates, so that
+* its 10% substrate parasitic sits on driven or stack-middle nodes and never on C1.
+xcsap sap_t sap_b cap_cmim w=14.14u l=14.14u
+xcsbp sbp_t sbp_b cap_cmim w=14.14u l=14.14u
+xc1p outp vss cap_cmim w=56.56u l=56.56u            ; 16 units, 4.8 pF, p1 = 0.970
+
+* P SIDE PLATE PARASITICS
+* Lower plate to substrate taken as 10% of the MIM, top plate routing as 2 fF.
+xpsap_b sap_b vss cparasitic c=30f
+xpsbp_b sbp_b vss cparasitic c=30f
+xpsap_t sap_t vss cparasitic c=2f
+xpsbp_t sbp_t vss cparasitic c=2f
+xpoutp outp vss cparasitic c=5f                    ; C1 top plate and stack wiring
+
+* P SIDE INPUT SWITCHES
+* W = 0.6 um: about 250 kOhm at slow with the input at 0.41 V, so the DAC time constant stays
+* near 90 ns, and the Vgs = 0 leak at fast is 0.32 nA. Minimum L leaks least in sg13_lv.
+xminap sap_t ph1 inp vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xminbp sbp_t ph1 inp vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* P SIDE DAC SWITCHES
+* refn NMOS at W = 0.3 um: 4 kOhm at slow, 0.2 nA at fast with the plate at vdd.
+xmrnap sap_b dacnp refn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrnbp sbp_b dacnp refn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* refp PMOS at W = 0.5 um: 70 kOhm at slow with the gate at 0 V, off hard at the boosted level.
+xmrpap sap_b dacpp refp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrpbp sbp_b dacpp refp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* P SIDE STACK SWITCHES
+* W = 0.5 um: three in series stay under 80 kOhm at slow, a sharing time constant near 12 ns.
+* The three share one gate on purpose: the Cs charges on the middle node cancel, so it starts
+* phase 2 near (vcm + v1)/2. Closed one at a time, it would dip to vcm + vin - refp.
+xmsvp sap_b ph2 vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsmp sap_t ph2 sbp_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsop sbp_t ph2 outp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* N SIDE CAPACITORS
+xcsan san_t san_b cap_cmim w=14.14u l=14.14u
+xcsbn sbn_t sbn_b cap_cmim w=14.14u l=14.14u
+xc1n outn vss cap_cmim w=56.56u l=56.56u
+
+* N SIDE PLATE PARASITICS
+xpsan_b san_b vss cparasitic c=30f
+xpsbn_b sbn_b vss cparasitic c=30f
+xpsan_t san_t vss cparasitic c=2f
+xpsbn_t sbn_t vss cparasitic c=2f
+xpoutn outn vss cparasitic c=5f
+
+* N SIDE INPUT SWITCHES
+xminan san_t ph1 inn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xminbn sbn_t ph1 inn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* N SIDE DAC SWITCHES
+xmrnan san_b dacnn refn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrnbn sbn_b dacnn refn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrpan san_b dacpn refp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrpbn sbn_b dacpn refp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* N SIDE STACK SWITCHES
+xmsvn san_b ph2 vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsmn san_t ph2 sbn_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmson sbn_t ph2 outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends integrator1

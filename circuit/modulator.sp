@@ -1,0 +1,65 @@
+* Bazel modulator top level
+
+* Wire loads are estimates until the layout exists: 0.1 fF/um of Metal2 over a route of about
+* 100 um for the boosted gates and the clock (10 fF), 50 um for the other nets (5 fF).
+
+.subckt modulator inp inn refp refn vcm clk bit_logic clk_logic vdd vdd_logic vss
+
+* INTEGRATORS
+xint1 inp inn refp refn vcm ph1b ph1eb ph2b dacnpb dacnnb dacppb dacpnb v1p v1n vdd vss integrator1
+xint2 v1p v1n vcm ph1b ph1eb ph2b v2p v2n vss integrator2
+
+* COMPARATOR
+xcmp v2p v2n v1p v1n clkc q qb valid vdd vss comparator
+
+* PHASE GENERATOR
+xph clk q qb valid ph1b ph2b ph1 ph1e ph2 ph2e clkc dacnp dacnn dacpp dacpn vdd vss
++ dacnpb dacnnb dacppb dacpnb phases
+
+* DOUBLERS
+xdph1 ph1 ph1b clk vdd vss doubler
+xdph1e ph1e ph1eb clk vdd vss doubler
+xdph2 ph2 ph2b clk vdd vss doubler
+xddacnp dacnp dacnpb clk vdd vss doubler
+xddacnn dacnn dacnnb clk vdd vss doubler
+xddacpp dacpp dacppb clk vdd vss doubler
+xddacpn dacpn dacpnb clk vdd vss doubler
+
+* LEVEL SHIFTERS
+xlsbit q bit_logic vdd vdd_logic vss level_shifter
+xlsclk clk clk_logic vdd vdd_logic vss level_shifter
+
+* WIRE LOADS
+xwinp inp vss cparasitic c=5f
+xwinn inn vss cparasitic c=5f
+xwrefp refp vss cparasitic c=5f
+xwrefn refn vss cparasitic c=5f
+xwvcm vcm vss cparasitic c=5f
+xwclk clk vss cparasitic c=10f
+xwv1p v1p vss cparasitic c=5f
+xwv1n v1n vss cparasitic c=5f
+xwv2p v2p vss cparasitic c=5f
+xwv2n v2n vss cparasitic c=5f
+xwclkc clkc vss cparasitic c=5f
+xwq q vss cparasitic c=5f
+xwqb qb vss cparasitic c=5f
+xwvalid valid vss cparasitic c=5f
+xwph1 ph1 vss cparasitic c=5f
+xwph1e ph1e vss cparasitic c=5f
+xwph2 ph2 vss cparasitic c=5f
+xwph2e ph2e vss cparasitic c=5f
+xwdacnp dacnp vss cparasitic c=5f
+xwdacnn dacnn vss cparasitic c=5f
+xwdacpp dacpp vss cparasitic c=5f
+xwdacpn dacpn vss cparasitic c=5f
+xwph1b ph1b vss cparasitic c=10f
+xwph1eb ph1eb vss cparasitic c=10f
+xwph2b ph2b vss cparasitic c=10f
+xwdacnpb dacnpb vss cparasitic c=10f
+xwdacnnb dacnnb vss cparasitic c=10f
+xwdacppb dacppb vss cparasitic c=10f
+xwdacpnb dacpnb vss cparasitic c=10f
+xwbit bit_logic vss cparasitic c=10f
+xwclkl clk_logic vss cparasitic c=10f
+
+.ends modulator

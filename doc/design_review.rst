@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan of Bazel was reviewed before any circuit existed, by reading and hand calculation. A
+second reading of the plan and the specification added four cases. Each row gives the failing
+case, its severity, the fix taken or the reason for none, and the bench, row or run that covers it.
+Row names are those of ``signoff/bazel.toml`` and the specification rows it includes. A row that
+is not built yet says so and stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - refp through a boosted NMOS. At slow the 1.7 vdd gate sits about 0.2 V below threshold
+       with the source at refp. A device wide enough to settle leaks 5 to 10 nA at fast and
+       70 C, and a narrow one leaves the plate 9 to 26% short.
+     - blocks density at slow or switch_leakage
+     - refp switches are PMOS, on at 0 V and held off at the boosted level. Boosted NMOS only
+       for refn, vcm, the input and the stack.
+     - ``switch_leakage`` row (every booster-driven switch of integrator1); own row
+       ``refp_plate_error`` from the integrator bench at slow
+   * - 2
+     - Nothing sets the integrators' common mode. Returning the stacks to vss, it decays as
+       0.3 x 0.97^n, and floating it drifts with leakage.
+     - blocks density
+     - vcm port on both integrators, a bench reference at vdd/4 through 1 kOhm, where the
+       stacks and Cs2 return
+     - modulator bench prints ``cm1_mv`` and ``cm2_mv``; own rows ``common_mode_1`` and
+       ``common_mode_2`` at every corner
+   * - 3
+     - At a vdd/2 common mode the preamplifier has no overdrive at slow, so the dynamic
+       discharge can take 50 to 240 ns before the latch.
+     - risks comparator_decision
+     - vcm = vdd/4 and PMOS input pairs
+     - comparator bench at slow, inputs at vcm on the integrator capacitors;
+       ``comparator_decision`` row
+   * - 4
+     - A gate-delay non-overlap gap spreads 10 to 25 times from fast to slow, leaving the DAC
+       5 time constants at slow.
+     - risks density at slow
+     - gap made by feedback from the boosted gates, slow budget of 300 ns gap, 500 ns decision,
+       40 ns gating and a DAC time constant of 150 ns or less
+     - doubler bench prints ``gap_ns`` at each corner; own row ``refp_plate_error``
+   * - 5
+     - DAC gated by the held SR latch. On a flip the plate swings a full vdd after the decision,
+       and while the StrongARM resets a latch can assert q and qb together and short refp to
+       refn.
+     - degrades margin, risks a short
+     - the DAC closes only on valid (the StrongARM outputs differ), with break-before-make in
+       phases
+     - modulator bench density and power; doubler bench with q toggling
+   * - 6
+     - The agreement row can't see the coefficients that set SNDR. p1 from 0.97 to 0.94 moves
+       the density by 0.0015 and the SNDR from 65.2 to 57.1 dB.
+     - risks the SNDR row
+     - own row on the rms ripple of v1, model against transistors, within 10%
+     - not built yet (model and agreement bench), listed in ``signoff/pending``
+   * - 7
+     - comparator_mismatch can pass a comparator that decides wrongly, because a failed measure
+       keeps its old value and the offset search's may_fail hides it.
+     - risks a false pass
+     - separate measures for each polarity outside may_fail, sentinels, wrong decisions from
+       the SR latch state at the end of phase 1
+     - comparator_mismatch bench; planted fault ``comparator_input_offset`` must fail
+       ``comparator_mismatch_errors``
+   * - 8
+     - The doubler bench passes a dead doubler: counting to its own settled level, with q static,
+       or with a looped measure.
+     - risks a false pass
+     - start-up counted to an absolute 1.7 vdd with a sentinel, q toggling then held, a measure
+       for each doubler
+     - doubler bench; own row ``doubler_level`` at every corner
+   * - 9
+     - The level shifter is never run at 0.55 V analog with 1.32 V logic, where its NMOS must
+       overpower a stronger PMOS.
+     - risks a dead output path
+     - level_shifter bench loaded by a decimator input
+     - own row ``level_shifter_delay`` at vdd_logic 1.08 and 1.32 V at every corner
+   * - 10
+     - CI time. A 576-cycle transient with 200 PSP devices takes 7 to 17 CPU minutes, and six
+       such runs with fault reruns pass 120 minutes on 2 cores.
+     - risks the CI limit
+     - 64 settling and 256 counted cycles, faults on short benches, ``minutes`` on long
+       benches
+     - CPU times and CI wall time recorded in the README
+   * - 11
+     - The kT/C line contradicted the plan's own numbers (18 dB, not 25 dB, under the
+       quantisation noise), and C1 was given as 6 pF instead of 4.85 pF.
+     - degrades margin (0.1 dB)
+     - line set at 15 dB or more, C1 corrected
+     - not built yet (the model prints kT/C and quantisation noise apart), listed in
+       ``signoff/pending``
