@@ -22,28 +22,29 @@ rin1p vcm in1p 1meg
 rin1n vcm in1n 1meg
 
 * INTEGRATOR CAPACITORS
-xc1p in1p vss cap_cmim w=56.87u l=56.87u   $ C1, 4.85 pF
-xc1n in1n vss cap_cmim w=56.87u l=56.87u
-xc2p in2p vss cap_cmim w=36.51u l=36.51u   $ C2, 2 pF
-xc2n in2n vss cap_cmim w=36.51u l=36.51u
+xc1p in1p vss cap_cmim w=56.56u l=56.56u   $ C1 of integrator1, 4.8 pF
+xc1n in1n vss cap_cmim w=56.56u l=56.56u
+xc2p in2p vss cap_cmim w=25.17u l=25.17u   $ C2 of integrator2, 0.95 pF
+xc2n in2n vss cap_cmim w=25.17u l=25.17u
 
 * DEVICE UNDER TEST
 xdut in2p in2n in1p in1n clk q qb valid vdd vss comparator
 
 * OUTPUT LOADS
-* two minimum inverters of the phase generator on each output, plus wire
-xlqp1 lq1 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlqn1 lq1 q vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlqp2 lq2 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlqn2 lq2 q vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlbp1 lb1 qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlbn1 lb1 qb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlbp2 lb2 qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlbn2 lb2 qb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlvp1 lv1 valid vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlvn1 lv1 valid vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlvp2 lv2 valid vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xlvn2 lv2 valid vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The gates that q, qb and valid drive in the phase generator (the DAC gating NANDs and the
+* enable NAND), and the bit's level shifter on q.
+vlogic vdd_logic 0 {vdd_logic}
+xlsbit q bit vdd vdd_logic vss level_shifter
+xlqn1 lq1 q vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xlqp1 lq1 q vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlqn2 lq2 q vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xlqp2 lq2 q vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlbn1 lb1 qb vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xlbp1 lb1 qb vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlbn2 lb2 qb vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xlbp2 lb2 qb vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlvn1 lv1 valid vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xlvp1 lv1 valid vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xcwq q vss cparasitic c=5f
 xcwqb qb vss cparasitic c=5f
 xcwvalid valid vss cparasitic c=5f

@@ -98,6 +98,8 @@ save v(clk) v(refp) v(vdd_doublers) i(vphases) i(vdoublers) v(ph1b) v(ph1) v(ph1
 save v(xph1b.boost) v(xph1b.pa) v(xph1b.pb) v(xph1eb.boost) v(xph1eb.pa) v(xph1eb.pb) v(xph2b.boost) v(xph2b.pa) v(xph2b.pb) v(xdacnpb.boost) v(xdacnpb.pa) v(xdacnpb.pb) v(xdacnnb.boost) v(xdacnnb.pa) v(xdacnnb.pb) v(xdacppb.boost) v(xdacppb.pa) v(xdacppb.pb) v(xdacpnb.boost) v(xdacpnb.pa) v(xdacpnb.pb)
 tran 40n 54687.5000n
 
+wrdata doubler_waves.txt v(vdd_doublers) v(ph1b) v(ph2b) v(dacppb) v(dacnpb)
+
 let supply = v(vdd_doublers)[length(vdd_doublers)-1]
 let half = 0.5*supply
 let target = 1.7*supply

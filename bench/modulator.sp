@@ -3,7 +3,7 @@ Bazel modulator at a DC input of +0.25 full scale
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
-* Both supplies ramp over 10 us while the clock runs, so every latch and pump starts from a
+* Both supplies ramp over 10 us before the clock starts, so every latch and pump starts from a
 * defined state.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vlogic vdd_logic 0 pwl(0 0 10u {vdd_logic})
@@ -23,7 +23,8 @@ rinp inp_src inp 10k
 rinn inn_src inn 10k
 
 * CLOCK, 256 KHZ
-vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 1948.125n 3906.25n)
+* First rising edge at 10 us. 320 cycles follow: 64 settling and 256 counted.
+vclk clk_src 0 pulse(0 {vdd} 10u 5n 5n 1948.125n 3906.25n)
 rclk clk_src clk 1k
 
 xdut inp inn refp refn vcm clk bit clk_logic vdd vdd_logic 0 modulator
@@ -47,11 +48,13 @@ set num_threads=1
 save v(clk) v(xdut.q) v(xdut.valid) v(vdd) v(refp_src) v(vcm_src) v(vdd_logic) v(vcm)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + i(vdd) i(vrefp) i(vrefn) i(vvcm) i(vlogic)
-tran 10n 1250u uic
+* A 50 ns step limit instead of the 10 ns print step saves a fifth of the time points.
+tran 10n 1260u 0 50n uic
 
 * BITSTREAM
 * 64 settling and 256 counted cycles, read by scripts/density.py.
 wrdata modulator_waves.txt v(clk) v(xdut.q) v(xdut.valid)
+wrdata modulator_states.txt v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vcm)
 
 * POWER OVER THE COUNTED CYCLES
 * Each source's voltage times the current it delivers. refn sits at 0 V and adds nothing.
@@ -63,10 +66,10 @@ let analog_w = 0
 let refp_w = 0
 let vcm_w = 0
 let logic_w = 0
-meas tran analog_w avg p_vdd from=250u to=1250u
-meas tran refp_w avg p_refp from=250u to=1250u
-meas tran vcm_w avg p_vcm from=250u to=1250u
-meas tran logic_w avg p_logic from=250u to=1250u
+meas tran analog_w avg p_vdd from=260u to=1260u
+meas tran refp_w avg p_refp from=260u to=1260u
+meas tran vcm_w avg p_vcm from=260u to=1260u
+meas tran logic_w avg p_logic from=260u to=1260u
 let power_uw = 1e6*(analog_w + refp_w + vcm_w)
 let power_vdd_uw = 1e6*analog_w
 let power_refp_uw = 1e6*refp_w
@@ -79,8 +82,8 @@ let cm1 = 0.5*(v(xdut.v1p) + v(xdut.v1n)) - v(vcm)
 let cm2 = 0.5*(v(xdut.v2p) + v(xdut.v2n)) - v(vcm)
 let cm1_v = 1
 let cm2_v = 1
-meas tran cm1_v avg cm1 from=250u to=1250u
-meas tran cm2_v avg cm2 from=250u to=1250u
+meas tran cm1_v avg cm1 from=260u to=1260u
+meas tran cm2_v avg cm2 from=260u to=1260u
 let cm1_mv = 1e3*cm1_v
 let cm2_mv = 1e3*cm2_v
 

@@ -99,3 +99,52 @@ First review
      - line set at 15 dB or more, C1 corrected
      - not built yet (the model prints kT/C and quantisation noise apart), listed in
        ``signoff/pending``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - With p1 = 0.97, p2 = 0.95 and a = 1, a small DC input next to zero lets an alternating
+       bitstream sustain itself, so the density stays at exactly 0.5 for inputs within about
+       0.7% of full scale. We iterated the plan's loop equations in a short Python loop outside
+       the project (20,000 cycles, no noise): +0.5% of full scale gave a density of 0.5000
+       where 0.5025 is expected, and a = 0.1 gave 0.5025. The case holds.
+     - loses small sensor signals
+     - choose a, p1 and p2 with the model, from a fine DC sweep through zero as well as SNDR,
+       and hold the sweep as a model row
+     - not built yet (model), listed in ``signoff/pending`` as ``model_dc_sweep``
+   * - 2
+     - No clock edge was defined for passing the bit to the decimator. If it samples on the
+       edge that starts phase 1, a bit that changes just after that edge and a delayed
+       decimator clock can add a sample to every run of ones.
+     - risks the decimator output
+     - phase 1 is clk high, the bit settles during phase 1 and holds until the next decision,
+       and the decimator samples it on the falling clk edge that ends phase 1. The flow's
+       input delays come from the measured gap, decision and shifter delays.
+     - the level shifter delay row; the decimator and its flow are not built yet
+       (``decimator``, ``decimator_flow`` in ``signoff/pending``)
+   * - 3
+     - Only ph1b and ph2b returned to the phase generator, so phase 2 could start while a
+       refp PMOS was still on, tying a stack node to refp during charge sharing.
+     - corrupts the sampled charge, hidden inside the density limits
+     - the DAC gates fall with ph1e, all four boosted DAC gates return to phases, and ph1
+       falls and ph2 rises only once every DAC switch is off
+     - doubler bench prints ``dac_overlap_ns`` (time with ph2b on while a DAC switch is on),
+       own row ``dac_overlap`` at every corner
+   * - 4
+     - With two input pairs, a test voltage on both pairs doubles the overdrive at the summing
+       input, so the offset search reads half the offset and the decision row is run at twice
+       its overdrive.
+     - risks false passes of the comparator rows
+     - overdrive, offset and noise are defined at the summing input. The benches drive
+       in2p/in2n only, with in1p and in1n both at vcm. The model must use the same definition.
+     - comparator and comparator_mismatch benches
