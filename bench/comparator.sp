@@ -54,6 +54,11 @@ xcwvalid valid vss cparasitic c=5f
 * which stopped a transient at the first clock edge with mismatch.
 .ic v(q)=0 v(qb)={vdd}
 
+* SOLVER
+* abstol at 100 pA, 1e-4 of the edge currents. With the default 1 pA some mismatch samples
+* stopped with "timestep too small" on clk at a latch or doubler edge.
+.option abstol=1e-10
+
 .control
 set num_threads=1
 save v(vdd) v(clk) v(q) v(qb) v(valid) v(in2p) v(in2n) v(in1p) v(in1n) i(vsup)

@@ -28,9 +28,6 @@ rvcm vcm_src vcm 1k
 vrefp refp_src 0 pwl(0 0 10u {vdd*1})
 rrefp refp_src refp 1k
 
-* Looser than the project default to keep a mismatch sample short. Against 1e-4 it moved every
-* printed figure by under 1% (boost_ratio 0.001 at slow, peak_v 5 mV lower at fast 0 C).
-.option reltol=1e-3
 
 * DEVICES UNDER TEST
 xphases clk q qb valid ph1b ph2b ph1 ph1e ph2 ph2e clkc dacnp dacnn dacpp dacpn vdd_phases 0
@@ -91,6 +88,11 @@ xl_dacppb_0 refp dacppb refp vdd_doublers sg13_lv_pmos w=0.5u l=0.13u as=0.17p a
 xl_dacppb_1 refp dacppb refp vdd_doublers sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl_dacpnb_0 refp dacpnb refp vdd_doublers sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl_dacpnb_1 refp dacpnb refp vdd_doublers sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* SOLVER
+* abstol at 100 pA, 1e-4 of the edge currents. With the default 1 pA some mismatch samples
+* stopped with "timestep too small" on clk at a latch or doubler edge.
+.option abstol=1e-10
 
 .control
 set num_threads=1

@@ -1,0 +1,64 @@
+# Bazel datasheet
+
+Bazel converts a differential sensor voltage into a single-bit stream at 256 kHz. It is a
+second-order delta-sigma modulator whose integrators have no amplifier: the first one stacks two
+precharged sampling capacitors in series on each side and charge-shares them with C1, which
+gives a passive gain of about two, and the second one is a plain switched-capacitor low-pass.
+Every figure below is from the schematic (hand-written netlists with junction areas and
+estimated wire loads), simulated in ngspice 45 with the IHP SG13G2 models. No figure is from an
+extracted layout or from the model yet.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| inp, inn | input | differential input, common mode vdd/2, linear range +-0.5 full scale |
+| refp, refn | input | references, refp = vdd and refn = 0, full scale = refp - refn |
+| vcm | input | integrator common mode, vdd/4 |
+| clk | input | 256 kHz clock, 0 to vdd, phase 1 while high |
+| bit_logic | output | bitstream in the 1.2 V domain, valid at the falling clk edge |
+| clk_logic | output | clock in the 1.2 V domain |
+| vdd | supply | 0.55 to 0.65 V |
+| vdd_logic | supply | 1.08 to 1.32 V |
+| vss | supply | ground |
+
+## Operating conditions
+
+| corner | process | vdd | vdd_logic | temperature |
+|---|---|---|---|---|
+| tt | typical | 0.60 V | 1.20 V | 27 C |
+| slow | ss, wcs passives | 0.55 V | 1.08 V | 0 C |
+| fast | ff, bcs passives | 0.65 V | 1.32 V | 70 C |
+
+## Performance
+
+DATASHEET_TABLE
+
+## Design values
+
+| item | value | reason |
+|---|---|---|
+| Cs | 0.3 pF, one 14.14 um cap_cmim unit | kT/C is 18 dB under the quantisation noise at OSR 512, so Cs is set by power and parasitic ratio |
+| C1 | 4.8 pF a side (16 units) | p1 = 0.970 |
+| Cs2, C2 | 50 fF and 0.95 pF a side | p2 = 0.95, and Cs2 takes only 1% of v1 - v2 when it connects |
+| comparator input pairs | PMOS 4 um / 0.5 um, one pair for v2 and one for v1 | weight a = 1, input common mode vcm = vdd/4 |
+| doubler pump | two cap_cmim of 14 to 18 um a side per instance | end level 1.7 vdd or more at slow, peak 2 vdd at most |
+| total MIM (estimate from the netlists) | about 11,900 um2 | integrator1 7,200, integrator2 1,330, doublers 3,350 |
+
+The stacking gain is 1.77 for the reference and 1.89 for the input instead of 2 (integrator
+bench at tt). The node between the two stacked capacitors carries the lower plate of one Cs,
+estimated at 10% of the MIM, and that parasitic shares in phase 2. The model has to carry both
+gains.
+
+## Plots
+
+![Modulator at tt](modulator_tt.png)
+
+The last 24 cycles of the modulator bench at tt: the differential outputs of both integrators,
+their common modes against vcm, and the bit. Made by `scripts/plot_modulator.py` from the run
+folder of the modulator bench.
+
+![Doubler start-up at tt](doubler_tt.png)
+
+Four of the seven boosted gates from the supply ramp, doubler bench at tt, made by the same
+script.
