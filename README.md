@@ -36,7 +36,47 @@ block a file, with the reason for each size beside the device.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic: hand-written netlists with junction areas and estimated
+wire loads, in ngspice 45 with the IHP SG13G2 models. No block is drawn and no model exists yet,
+so no figure is from an extracted layout or from the model. The figures were made by
+`.ci/run` (which runs `signoff run signoff/bazel.toml` through `make test`) in a clean clone of
+commit e194a10 with an empty HOME. Its verdict was SIGNOFF OPEN, with every failing item in
+`signoff/pending`, and its report is `build/signoff/bazel/report.json`.
+
+| row | limit | figure | where |
+|---|---|---|---|
+| density_typical | 0.605 to 0.645 | 0.633 | tt |
+| density (extracted integrator1 wanted) | 0.605 to 0.645 | 0.633 at tt, slow and fast | schematic only |
+| power | 1.0 uW at most | 0.174 uW | tt |
+| power_stretch | 0.5 uW at most | 0.174 uW | tt |
+| comparator_decision (extracted comparator wanted) | 200 ns at most | 61.5 ns | slow, schematic only |
+| comparator_mismatch_decision | 500 ns at most | 61.5 ns, worst of 30 | slow |
+| comparator_mismatch_errors | 0 | 0 in 30 samples | slow |
+| comparator_offset_sigma | 10 mV at most | 2.9 mV | slow, 30 samples |
+| doubler_boost | 1.7 at least | 1.845, worst of 30 | slow |
+| doubler_peak | 1.32 V at most | 1.289 V | fast, 0 C |
+| doubler_startup | 8 cycles at most | 2 cycles | tt, slow, fast |
+| switch_leakage | 0.5 nA at most | 0.316 nA (input switch) | fast |
+| sndr, sndr_stretch | 56 dB, 62 dB at least | not built | model |
+| agreement | 0.01 at most | not built | model against transistors |
+| decimator and flow rows | see the limits file | not built | |
+
+The project's own rows:
+
+| row | limit | figure | where |
+|---|---|---|---|
+| common_mode_1 | vcm +- 30 mV | +15.9 to +18.1 mV | tt, slow, fast |
+| common_mode_2 | vcm +- 30 mV | +18.7 to +23.9 mV | tt, slow, fast |
+| doubler_level | 1.7 at least | 1.769 (fast) | tt, slow, fast |
+| level_shifter_delay | 100 ns at most | 7.7 ns (slow, 1.08 V) | every corner at vdd_logic 1.08 and 1.32 V |
+| refp_plate_error | 0.5 mV at most | 0.012 mV | slow |
+| dac_overlap | 0 ns | 0 ns | tt, slow, fast |
+
+At tt the 0.174 uW splits into 0.143 uW from vdd and 0.031 uW from refp, and vcm takes back
+0.8 nW. The 1.2 V domain draws another 0.023 uW (both level shifters and their loads), which is
+reported apart as power_logic_uw. The density is 162 ones in 256 cycles at all three corners,
+where the ideal loop gives 0.625. The first integrator's stacking gain is 1.77 for the reference
+and 1.89 for the input, and this difference moves the density up by about 0.007.
 
 ## Timing
 
@@ -69,13 +109,31 @@ The project needs these tools on the machine:
 | `circuit/` | the six leaf blocks and the top level `modulator` |
 | `bench/` | ngspice testbenches, one per figure group |
 | `scripts/density.py` | ones-density of the bitstream from the modulator bench's waveforms |
+| `scripts/plot_modulator.py` | makes the PNG plots in `doc/` from the run folders of the modulator and doubler benches |
 | `signoff/` | the configuration, the locked limits (an unchanged copy) and the pending list |
 | `tests/` | tests of the density script, test cases and planted faults |
 | `doc/` | the design review table and one note per design failure met |
 
 ## Run times
 
-RUN_TIMES
+CPU time on one thread, a bench at one corner, measured on this machine:
+
+| bench | runs in CI | CPU a run |
+|---|---|---|
+| modulator (320 cycles) | tt, slow, fast | 29 min at tt and fast, 38 min at slow |
+| doubler | tt, slow, fast, fast at 0 C, 30 samples at slow | 48 s |
+| comparator | slow | 23 s |
+| comparator_mismatch | 30 samples at slow | 8.5 s |
+| integrator | slow | 25 s |
+| level_shifter | 6 (3 corners, 2 logic supplies) | 16 s |
+| switch_leakage | fast | 3 s |
+| planted fault comparator_input_offset | 30 samples at slow | 8.3 s |
+
+The first 320-cycle modulator run at slow, with a 10 ns step limit, had not finished after
+30 CPU minutes, and its notes are in `doc/failures/modulator-bench-run-time.md`. The modulator
+bench is 5 to 6 times the 6 minutes planned for it. The CI run of commit e194a10 took 39.5
+minutes of wall time and 141 CPU minutes on this machine's 8 cores, so a 2-core machine would
+need about 75 minutes.
 
 ## Open items
 

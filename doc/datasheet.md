@@ -32,7 +32,26 @@ extracted layout or from the model yet.
 
 ## Performance
 
-DATASHEET_TABLE
+Schematic figures from the CI run of commit e194a10 (`.ci/run` in a clean clone), as in the README.
+
+| parameter | condition | value | limit |
+|---|---|---|---|
+| ones-density at +0.25 full scale | tt, slow, fast | 0.633 | 0.605 to 0.645 |
+| power from vdd, refp and vcm | tt | 0.174 uW | 1.0 uW |
+| power of the 1.2 V domain (shifters) | tt | 0.023 uW | |
+| comparator decision, 1 mV at the summing input | slow | 61.5 ns | 200 ns |
+| comparator decision, +-50 mV, 30 mismatch samples | slow | 61.5 ns worst | 500 ns |
+| comparator offset sigma at the summing input | slow, 30 samples | 2.9 mV | 10 mV |
+| boosted gate at the end of its phase, over vdd | slow, 30 samples | 1.845 worst | 1.7 |
+| boosted gate peak | fast, 0 C | 1.289 V | 1.32 V |
+| doubler start-up after a 10 us supply ramp | every corner | 2 cycles | 8 cycles |
+| off-leakage of a booster-driven switch | fast, 70 C | 0.316 nA | 0.5 nA |
+| integrator common mode against vcm | every corner | +16 to +24 mV | +-30 mV |
+| level shifter delay into a flip-flop input | every corner, 1.08 and 1.32 V | 7.7 ns worst | 100 ns |
+| refp plate error at the fall of ph1e | slow | 0.012 mV | 0.5 mV |
+
+Not yet available: the model's SNDR, the agreement between model and transistors, and every
+figure of the decimator. Area is not reported yet, since no block is drawn.
 
 ## Design values
 
@@ -56,9 +75,9 @@ gains.
 
 The last 24 cycles of the modulator bench at tt: the differential outputs of both integrators,
 their common modes against vcm, and the bit. Made by `scripts/plot_modulator.py` from the run
-folder of the modulator bench.
+folder of the modulator bench in the CI run of commit e194a10.
 
 ![Doubler start-up at tt](doubler_tt.png)
 
-Four of the seven boosted gates from the supply ramp, doubler bench at tt, made by the same
-script.
+Four of the seven boosted gates from the supply ramp, doubler bench at tt in the same run,
+made by the same script.

@@ -18,5 +18,5 @@ a 55 mOhm series resistor that makes the plate nodes very stiff.
 The bench stays at reltol 1e-4 with gear integration. The step limit is 50 ns instead of 10 ns,
 the clock starts after the 10 us supply ramp, and the decimator's flip-flops are replaced by one
 sg13g2_inv_1 each with the same input capacitance (2 devices instead of 30). The bench runs
-about 30 CPU minutes a corner, so it carries `minutes` in the configuration. Fewer devices in
+29 to 38 CPU minutes a corner, so it carries `minutes` in the configuration. Fewer devices in
 the doublers and the phase generator are the next step to cut it.
