@@ -5,6 +5,9 @@
 * its refp switch is off and the reverse.
 * NMOS are at minimum length because that length leaks least in this process. PMOS at 0.25u
 * leak a fifth of minimum length at fast 70 C and drive as well at 0.55 V.
+* Widths keep every gate's pull-down and pull-up about equal: NMOS 0.3u alone, 0.6u in a stack
+* of two and 0.9u in a stack of three, PMOS 0.4u alone and 0.8u in a stack of two. Nothing here
+* drives more than a doubler input, so no gate is wider.
 
 * SENSE THE BOOSTED GATES
 * ph2off and ph1off are high once the boosted phase is below the inverter threshold
