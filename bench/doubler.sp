@@ -6,6 +6,7 @@ vdoublers vdd_doublers 0 pwl(0 0 10u {vdd})
 
 * CLOCK THROUGH 1 KOHM
 * The clock follows the supply ramp for its first three cycles, then runs at full swing.
+* Written by bench/sources.py (python3 bench/sources.py doubler), as are q and qb below.
 vclk_ramp clk_src clk_mid pwl(0.0000n 0 5.0000n {vdd*0.000500} 1953.1250n {vdd*0.195312} 1958.1250n 0 3906.2500n 0 3911.2500n {vdd*0.391125} 5859.3750n {vdd*0.585938} 5864.3750n 0 7812.5000n 0 7817.5000n {vdd*0.781750} 9765.6250n {vdd*0.976562} 9770.6250n 0 11718.7500n 0)
 vclk_run clk_mid 0 pulse(0 {vdd} 11718.7500n 5n 5n 1948.1250n 3906.25000n)
 rclk clk_src clk 1k
@@ -27,7 +28,6 @@ vvcm vcm_src 0 pwl(0 0 10u {vdd*0.25})
 rvcm vcm_src vcm 1k
 vrefp refp_src 0 pwl(0 0 10u {vdd*1})
 rrefp refp_src refp 1k
-
 
 * DEVICES UNDER TEST
 xphases clk q qb valid ph1b ph2b ph1 ph1e ph2 ph2e clkc dacnp dacnn dacpp dacpn vdd_phases 0

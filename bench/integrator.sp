@@ -28,6 +28,7 @@ rph2 ph2_src ph2 1k
 * BOOSTED DAC GATES
 * q = 1 for six cycles, q = 0 for six, then alternating. Each gate closes 840 ns after the
 * clock edge and opens with ph1e. dacpp and dacpn are active low.
+* Written by bench/sources.py (python3 bench/sources.py integrator).
 vdacnp dacnp_src 0 pwl(
 + 0 0 24277.50n 0 24282.50n {2*vdd} 25390.62n {2*vdd}
 + 25395.62n 0 28183.75n 0 28188.75n {2*vdd} 29296.88n {2*vdd}

@@ -48,7 +48,8 @@ set num_threads=1
 save v(clk) v(xdut.q) v(xdut.valid) v(vdd) v(refp_src) v(vcm_src) v(vdd_logic) v(vcm)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + i(vdd) i(vrefp) i(vrefn) i(vvcm) i(vlogic)
-* A 50 ns step limit instead of the 10 ns print step saves a fifth of the time points.
+* A 50 ns step limit instead of the 10 ns print step cut the time points of a 20-cycle run by a
+* third and its run time by about a tenth.
 tran 10n 1260u 0 50n uic
 
 * BITSTREAM
@@ -62,10 +63,11 @@ let p_vdd = -v(vdd)*i(vdd)
 let p_refp = -v(refp_src)*i(vrefp)
 let p_vcm = -v(vcm_src)*i(vvcm)
 let p_logic = -v(vdd_logic)*i(vlogic)
-let analog_w = 0
-let refp_w = 0
-let vcm_w = 0
-let logic_w = 0
+* Presets of 1 W fail the power row if a measure finds nothing.
+let analog_w = 1
+let refp_w = 1
+let vcm_w = 1
+let logic_w = 1
 meas tran analog_w avg p_vdd from=260u to=1260u
 meas tran refp_w avg p_refp from=260u to=1260u
 meas tran vcm_w avg p_vcm from=260u to=1260u

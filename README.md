@@ -75,8 +75,9 @@ The project's own rows:
 At tt the 0.174 uW splits into 0.143 uW from vdd and 0.031 uW from refp, and vcm takes back
 0.8 nW. The 1.2 V domain draws another 0.023 uW (both level shifters and their loads), which is
 reported apart as power_logic_uw. The density is 162 ones in 256 cycles at all three corners,
-where the ideal loop gives 0.625. The first integrator's stacking gain is 1.77 for the reference
-and 1.89 for the input, and this difference moves the density up by about 0.007.
+where the ideal loop gives 0.625. The integrator bench at tt gives the first integrator's stacking
+gain as 1.77 for the reference and 1.89 for the input. By the loop equations this difference
+moves the density up by about 0.007.
 
 ## Timing
 
@@ -109,14 +110,17 @@ The project needs these tools on the machine:
 | `circuit/` | the six leaf blocks and the top level `modulator` |
 | `bench/` | ngspice testbenches, one per figure group |
 | `scripts/density.py` | ones-density of the bitstream from the modulator bench's waveforms |
+| `bench/sources.py` | writes the piecewise-linear sources of the integrator and doubler testbenches |
 | `scripts/plot_modulator.py` | makes the PNG plots in `doc/` from the run folders of the modulator and doubler benches |
 | `signoff/` | the configuration, the locked limits (an unchanged copy) and the pending list |
-| `tests/` | tests of the density script, test cases and planted faults |
+| `tests/` | tests of the density script and the bench sources, test cases and planted faults |
 | `doc/` | the design review table and one note per design failure met |
 
 ## Run times
 
-CPU time on one thread, a bench at one corner, measured on this machine:
+CPU time on one thread, a bench at one corner, measured on this machine. The modulator figures
+were read from the ngspice processes of the CI run of commit e194a10, the others with
+`/usr/bin/time` around `signoff sim` of the same benches during this work.
 
 | bench | runs in CI | CPU a run |
 |---|---|---|

@@ -8,9 +8,12 @@ small, trouble with node clk". The doubler bench then ran at reltol 1e-3. Back a
 so the fault was not counted as caught.
 
 ## Cause
-The failures sit at a latch or doubler edge a few tens of ns after a clock edge, where the
-Newton iteration does not meet the 1 pA absolute current tolerance. The edge currents are in the
-uA range, so 1 pA asks for a relative accuracy of 1e-6, far tighter than reltol.
+The failures sit at a latch or doubler edge a few tens of ns after a clock edge. Rerunning the
+two failing samples directly, abstol at 100 pA and trapezoidal integration each removed both
+stops, a vntol of 10 uV removed only the doubler one, and gmin and maxord removed neither. We
+take it that the Newton iteration there cannot meet the 1 pA absolute current tolerance. The
+edge currents are in the uA range, and 1 pA asks for a relative accuracy of 1e-6, far tighter
+than reltol.
 
 ## Fix
 The comparator, comparator mismatch and doubler benches set abstol to 100 pA (1e-4 of the edge
