@@ -1,8 +1,7 @@
 phases and the seven doublers from a supply ramp, with their switch loads
 
 * SUPPLIES, 0 TO VDD IN 10 US
-vphases vdd_phases 0 pwl(0 0 10u {vdd})
-vdoublers vdd_doublers 0 pwl(0 0 10u {vdd})
+vclocking vdd_clocking 0 pwl(0 0 10u {vdd})
 
 * CLOCK THROUGH 1 KOHM
 * The clock follows the supply ramp for its first three cycles, then runs at full swing.
@@ -29,34 +28,12 @@ rvcm vcm_src vcm 1k
 vrefp refp_src 0 pwl(0 0 10u {vdd*1})
 rrefp refp_src refp 1k
 
-* DEVICES UNDER TEST
-xphases clk q qb valid ph1b ph2b ph1 ph1e ph2 ph2e clkc dacnp dacnn dacpp dacpn vdd_phases 0
-+ dacnpb dacnnb dacppb dacpnb phases
-xph1b ph1 ph1b clk vdd_doublers 0 doubler cpump=16u
-xph1eb ph1e ph1eb clk vdd_doublers 0 doubler cpump=14u
-xph2b ph2 ph2b clk vdd_doublers 0 doubler cpump=18u
-xdacnpb dacnp dacnpb clk vdd_doublers 0 doubler cpump=15u
-xdacnnb dacnn dacnnb clk vdd_doublers 0 doubler cpump=15u
-xdacppb dacpp dacppb clk vdd_doublers 0 doubler cpump=15u
-xdacpnb dacpn dacpnb clk vdd_doublers 0 doubler cpump=15u
-
-* WIRE LOADS
-xwph1 ph1 0 cparasitic c=5f
-xwph1e ph1e 0 cparasitic c=5f
-xwph2 ph2 0 cparasitic c=5f
-xwph2e ph2e 0 cparasitic c=5f
+* DEVICE UNDER TEST
+* The phase generator and doublers exactly as the modulator contains them, wire loads included.
+* Both share one supply here, so the split of the power between them is not printed.
+.include $ROOT/circuit/modulator.sp
+xdut clk q qb valid clkc ph1b ph1eb ph2b dacnpb dacnnb dacppb dacpnb vdd_clocking 0 clocking
 xwclkc clkc 0 cparasitic c=5f
-xwdacnp dacnp 0 cparasitic c=5f
-xwdacnn dacnn 0 cparasitic c=5f
-xwdacpp dacpp 0 cparasitic c=5f
-xwdacpn dacpn 0 cparasitic c=5f
-xwph1b ph1b 0 cparasitic c=10f
-xwph1eb ph1eb 0 cparasitic c=10f
-xwph2b ph2b 0 cparasitic c=10f
-xwdacnpb dacnpb 0 cparasitic c=10f
-xwdacnnb dacnnb 0 cparasitic c=10f
-xwdacppb dacppb 0 cparasitic c=10f
-xwdacpnb dacpnb 0 cparasitic c=10f
 
 * SWITCH GATE LOADS
 * The switches of integrator1 and integrator2 at their sizes, sources and drains at the levels
@@ -84,10 +61,10 @@ xl_dacnpb_0 0 dacnpb 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xl_dacnpb_1 0 dacnpb 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl_dacnnb_0 0 dacnnb 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl_dacnnb_1 0 dacnnb 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl_dacppb_0 refp dacppb refp vdd_doublers sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl_dacppb_1 refp dacppb refp vdd_doublers sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl_dacpnb_0 refp dacpnb refp vdd_doublers sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl_dacpnb_1 refp dacpnb refp vdd_doublers sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xl_dacppb_0 refp dacppb refp vdd_clocking sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xl_dacppb_1 refp dacppb refp vdd_clocking sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xl_dacpnb_0 refp dacpnb refp vdd_clocking sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xl_dacpnb_1 refp dacpnb refp vdd_clocking sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SOLVER
 * abstol at 100 pA, 1e-4 of the edge currents. With the default 1 pA some mismatch samples
@@ -96,13 +73,13 @@ xl_dacpnb_1 refp dacpnb refp vdd_doublers sg13_lv_pmos w=0.5u l=0.13u as=0.17p a
 
 .control
 set num_threads=1
-save v(clk) v(refp) v(vdd_doublers) i(vphases) i(vdoublers) v(ph1b) v(ph1) v(ph1eb) v(ph1e) v(ph2b) v(ph2) v(dacnpb) v(dacnp) v(dacnnb) v(dacnn) v(dacppb) v(dacpp) v(dacpnb) v(dacpn)
-save v(xph1b.boost) v(xph1b.pa) v(xph1b.pb) v(xph1eb.boost) v(xph1eb.pa) v(xph1eb.pb) v(xph2b.boost) v(xph2b.pa) v(xph2b.pb) v(xdacnpb.boost) v(xdacnpb.pa) v(xdacnpb.pb) v(xdacnnb.boost) v(xdacnnb.pa) v(xdacnnb.pb) v(xdacppb.boost) v(xdacppb.pa) v(xdacppb.pb) v(xdacpnb.boost) v(xdacpnb.pa) v(xdacpnb.pb)
+save v(clk) v(refp) v(vdd_clocking) i(vclocking) v(ph1b) v(xdut.ph1) v(ph1eb) v(xdut.ph1e) v(ph2b) v(xdut.ph2) v(dacnpb) v(xdut.dacnp) v(dacnnb) v(xdut.dacnn) v(dacppb) v(xdut.dacpp) v(dacpnb) v(xdut.dacpn)
+save v(xdut.xdph1.boost) v(xdut.xdph1.pa) v(xdut.xdph1.pb) v(xdut.xdph1e.boost) v(xdut.xdph1e.pa) v(xdut.xdph1e.pb) v(xdut.xdph2.boost) v(xdut.xdph2.pa) v(xdut.xdph2.pb) v(xdut.xddacnp.boost) v(xdut.xddacnp.pa) v(xdut.xddacnp.pb) v(xdut.xddacnn.boost) v(xdut.xddacnn.pa) v(xdut.xddacnn.pb) v(xdut.xddacpp.boost) v(xdut.xddacpp.pa) v(xdut.xddacpp.pb) v(xdut.xddacpn.boost) v(xdut.xddacpn.pa) v(xdut.xddacpn.pb)
 tran 40n 54687.5000n
 
-wrdata doubler_waves.txt v(vdd_doublers) v(ph1b) v(ph2b) v(dacppb) v(dacnpb)
+wrdata doubler_waves.txt v(vdd_clocking) v(ph1b) v(ph2b) v(dacppb) v(dacnpb)
 
-let supply = v(vdd_doublers)[length(vdd_doublers)-1]
+let supply = v(vdd_clocking)[length(vdd_clocking)-1]
 let half = 0.5*supply
 let target = 1.7*supply
 let period = 3.90625e-06
@@ -138,87 +115,87 @@ if peak_dacpnb gt peak_v
   let peak_v = peak_dacpnb
 end
 let internal_v = 0
-let top = vecmax(v(xph1b.boost))
+let top = vecmax(v(xdut.xdph1.boost))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xph1b.pa))
+let top = vecmax(v(xdut.xdph1.pa))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xph1b.pb))
+let top = vecmax(v(xdut.xdph1.pb))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xph1eb.boost))
+let top = vecmax(v(xdut.xdph1e.boost))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xph1eb.pa))
+let top = vecmax(v(xdut.xdph1e.pa))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xph1eb.pb))
+let top = vecmax(v(xdut.xdph1e.pb))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xph2b.boost))
+let top = vecmax(v(xdut.xdph2.boost))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xph2b.pa))
+let top = vecmax(v(xdut.xdph2.pa))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xph2b.pb))
+let top = vecmax(v(xdut.xdph2.pb))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xdacnpb.boost))
+let top = vecmax(v(xdut.xddacnp.boost))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xdacnpb.pa))
+let top = vecmax(v(xdut.xddacnp.pa))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xdacnpb.pb))
+let top = vecmax(v(xdut.xddacnp.pb))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xdacnnb.boost))
+let top = vecmax(v(xdut.xddacnn.boost))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xdacnnb.pa))
+let top = vecmax(v(xdut.xddacnn.pa))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xdacnnb.pb))
+let top = vecmax(v(xdut.xddacnn.pb))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xdacppb.boost))
+let top = vecmax(v(xdut.xddacpp.boost))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xdacppb.pa))
+let top = vecmax(v(xdut.xddacpp.pa))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xdacppb.pb))
+let top = vecmax(v(xdut.xddacpp.pb))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xdacpnb.boost))
+let top = vecmax(v(xdut.xddacpn.boost))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xdacpnb.pa))
+let top = vecmax(v(xdut.xddacpn.pa))
 if top gt internal_v
   let internal_v = top
 end
-let top = vecmax(v(xdacpnb.pb))
+let top = vecmax(v(xdut.xddacpn.pb))
 if top gt internal_v
   let internal_v = top
 end
@@ -309,73 +286,73 @@ let near_fall = (place gt 0.5*period-60e-9) & (place lt 0.5*period-3e-9)
 let near_rise = (place gt period-60e-9) & (place lt period-3e-9)
 let sample = (near_fall | near_rise) & (time gt window)
 let tail = time gt last4
-let level_ph1b = vecmin(v(ph1b) + 10*(1 - (sample & (v(ph1) gt half))))/supply
+let level_ph1b = vecmin(v(ph1b) + 10*(1 - (sample & (v(xdut.ph1) gt half))))/supply
 if level_ph1b gt 5
   let level_ph1b = 0
 end
-let level_ph1eb = vecmin(v(ph1eb) + 10*(1 - (sample & (v(ph1e) gt half))))/supply
+let level_ph1eb = vecmin(v(ph1eb) + 10*(1 - (sample & (v(xdut.ph1e) gt half))))/supply
 if level_ph1eb gt 5
   let level_ph1eb = 0
 end
-let level_ph2b = vecmin(v(ph2b) + 10*(1 - (sample & (v(ph2) gt half))))/supply
+let level_ph2b = vecmin(v(ph2b) + 10*(1 - (sample & (v(xdut.ph2) gt half))))/supply
 if level_ph2b gt 5
   let level_ph2b = 0
 end
-let level_dacnpb = vecmin(v(dacnpb) + 10*(1 - (sample & (v(dacnp) gt half))))/supply
+let level_dacnpb = vecmin(v(dacnpb) + 10*(1 - (sample & (v(xdut.dacnp) gt half))))/supply
 if level_dacnpb gt 5
   let level_dacnpb = 0
 end
-let level_dacnnb = vecmin(v(dacnnb) + 10*(1 - (sample & (v(dacnn) gt half))))/supply
+let level_dacnnb = vecmin(v(dacnnb) + 10*(1 - (sample & (v(xdut.dacnn) gt half))))/supply
 if level_dacnnb gt 5
   let level_dacnnb = 0
 end
-let level_dacppb = vecmin(v(dacppb) + 10*(1 - (sample & (v(dacpp) gt half))))/supply
+let level_dacppb = vecmin(v(dacppb) + 10*(1 - (sample & (v(xdut.dacpp) gt half))))/supply
 if level_dacppb gt 5
   let level_dacppb = 0
 end
-let level_dacpnb = vecmin(v(dacpnb) + 10*(1 - (sample & (v(dacpn) gt half))))/supply
+let level_dacpnb = vecmin(v(dacpnb) + 10*(1 - (sample & (v(xdut.dacpn) gt half))))/supply
 if level_dacpnb gt 5
   let level_dacpnb = 0
 end
 
 * boost_ratio takes the last four cycles, and dacnnb from its own window
 let boost_ratio = level_dacnnb
-let last_ph1b = vecmin(v(ph1b) + 10*(1 - (sample & tail & (v(ph1) gt half))))/supply
+let last_ph1b = vecmin(v(ph1b) + 10*(1 - (sample & tail & (v(xdut.ph1) gt half))))/supply
 if last_ph1b gt 5
   let last_ph1b = 0
 end
 if last_ph1b lt boost_ratio
   let boost_ratio = last_ph1b
 end
-let last_ph1eb = vecmin(v(ph1eb) + 10*(1 - (sample & tail & (v(ph1e) gt half))))/supply
+let last_ph1eb = vecmin(v(ph1eb) + 10*(1 - (sample & tail & (v(xdut.ph1e) gt half))))/supply
 if last_ph1eb gt 5
   let last_ph1eb = 0
 end
 if last_ph1eb lt boost_ratio
   let boost_ratio = last_ph1eb
 end
-let last_ph2b = vecmin(v(ph2b) + 10*(1 - (sample & tail & (v(ph2) gt half))))/supply
+let last_ph2b = vecmin(v(ph2b) + 10*(1 - (sample & tail & (v(xdut.ph2) gt half))))/supply
 if last_ph2b gt 5
   let last_ph2b = 0
 end
 if last_ph2b lt boost_ratio
   let boost_ratio = last_ph2b
 end
-let last_dacnpb = vecmin(v(dacnpb) + 10*(1 - (sample & tail & (v(dacnp) gt half))))/supply
+let last_dacnpb = vecmin(v(dacnpb) + 10*(1 - (sample & tail & (v(xdut.dacnp) gt half))))/supply
 if last_dacnpb gt 5
   let last_dacnpb = 0
 end
 if last_dacnpb lt boost_ratio
   let boost_ratio = last_dacnpb
 end
-let last_dacppb = vecmin(v(dacppb) + 10*(1 - (sample & tail & (v(dacpp) gt half))))/supply
+let last_dacppb = vecmin(v(dacppb) + 10*(1 - (sample & tail & (v(xdut.dacpp) gt half))))/supply
 if last_dacppb gt 5
   let last_dacppb = 0
 end
 if last_dacppb lt boost_ratio
   let boost_ratio = last_dacppb
 end
-let last_dacpnb = vecmin(v(dacpnb) + 10*(1 - (sample & tail & (v(dacpn) gt half))))/supply
+let last_dacpnb = vecmin(v(dacpnb) + 10*(1 - (sample & tail & (v(xdut.dacpn) gt half))))/supply
 if last_dacpnb gt 5
   let last_dacpnb = 0
 end
@@ -406,12 +383,10 @@ if other lt refp_gate_margin_v
 end
 
 * POWER OVER THE LAST FOUR CYCLES
-meas tran phases_current avg i(vphases) from=last4
-meas tran doublers_current avg i(vdoublers) from=last4
-let phases_nw = -1e9*supply*phases_current
-let doublers_nw = -1e9*supply*doublers_current
+meas tran clocking_current avg i(vclocking) from=last4
+let clocking_nw = -1e9*supply*clocking_current
 
-print boost_ratio peak_v startup_cycles gap_ns internal_v shorted_sides dac_overlap_ns refp_gate_margin_v phases_nw doublers_nw
+print boost_ratio peak_v startup_cycles gap_ns internal_v shorted_sides dac_overlap_ns refp_gate_margin_v clocking_nw
 print level_ph1b level_ph1eb level_ph2b level_dacnpb level_dacnnb level_dacppb level_dacpnb
 .endc
 .end

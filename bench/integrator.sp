@@ -178,7 +178,7 @@ xcmp1n v1n 0 cparasitic c=5f
 * no DC path, so an operating point fails and leaves them wherever leakage puts them.
 .ic v(v1p)={vdd/4} v(v1n)={vdd/4} v(v2p)={vdd/4} v(v2n)={vdd/4}
 + v(xint1.xc1p.1)={vdd/4} v(xint1.xc1n.1)={vdd/4} v(xint2.xc2p.1)={vdd/4} v(xint2.xc2n.1)={vdd/4}
-xint1 inp inn refp refn vcm ph1_1 ph1e ph2_1 dacnp dacnn_1 dacpp_1 dacpn v1p v1n vdd 0 integrator1
+xint1 inp inn refp refn vcm ph1_1 ph2_1 dacnp dacnn_1 dacpp_1 dacpn v1p v1n vdd 0 integrator1
 xint2 v1p v1n vcm ph1_2 ph1e_2 ph2_2 v2p v2n 0 integrator2
 
 .control

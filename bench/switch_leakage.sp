@@ -27,70 +27,74 @@ vneg neg_src 0 -0.3
 rneg neg_src neg 1k
 
 * GATES
-* Each gate is held off by a doubler, as in the modulator: the NMOS gates by a doubler whose
-* input is low, the refp PMOS gates by one whose input is high, refreshed by the 256 kHz clock.
+* Each switch is held off by the doubler that drives it in the modulator, at the pump size set
+* in circuit/modulator.sp: the NMOS gates by a doubler whose input is low, the refp PMOS gate
+* by one whose input is high, refreshed by the 256 kHz clock.
+.include $ROOT/circuit/modulator.sp
 vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 1948.125n 3906.25n)
 rclk clk_src clk 1k
-xdnoff 0 goff clk vdd 0 doubler cpump=15u
-xdpoff vdd gpoff clk vdd 0 doubler cpump=15u
+xdph1 0 gin clk vdd 0 doubler cpump={cpump_ph1}
+xddacn 0 grefn clk vdd 0 doubler cpump={cpump_dac}
+xddacp vdd grefp clk vdd 0 doubler cpump={cpump_dac}
+xdph2 0 gstack clk vdd 0 doubler cpump={cpump_ph2}
 
 * INPUT SWITCH, HIGH INPUT AGAINST A PLATE AT 0
 vain1 hi ain1 0
 vpin1 bot pin1 0
-xmin1 pin1 goff ain1 0 sg13_lv_nmos w={win} l=0.13u ng=1 as={win*0.34u} ad={win*0.34u} ps={2*(win+0.34u)} pd={2*(win+0.34u)}
+xmin1 pin1 gin ain1 0 sg13_lv_nmos w={win} l=0.13u ng=1 as={win*0.34u} ad={win*0.34u} ps={2*(win+0.34u)} pd={2*(win+0.34u)}
 
 * INPUT SWITCH, LOW INPUT AGAINST A PLATE AT VDD
 vain2 lo ain2 0
 vpin2 top pin2 0
-xmin2 pin2 goff ain2 0 sg13_lv_nmos w={win} l=0.13u ng=1 as={win*0.34u} ad={win*0.34u} ps={2*(win+0.34u)} pd={2*(win+0.34u)}
+xmin2 pin2 gin ain2 0 sg13_lv_nmos w={win} l=0.13u ng=1 as={win*0.34u} ad={win*0.34u} ps={2*(win+0.34u)} pd={2*(win+0.34u)}
 
 * REFN SWITCH, PLATE AT VDD
 varn bot arn 0
 vprn top prn 0
-xmrn prn goff arn 0 sg13_lv_nmos w={wrefn} l=0.13u ng=1 as={wrefn*0.34u} ad={wrefn*0.34u} ps={2*(wrefn+0.34u)} pd={2*(wrefn+0.34u)}
+xmrn prn grefn arn 0 sg13_lv_nmos w={wrefn} l=0.13u ng=1 as={wrefn*0.34u} ad={wrefn*0.34u} ps={2*(wrefn+0.34u)} pd={2*(wrefn+0.34u)}
 
 * REFP SWITCH, PLATE AT 0
 varp top arp 0
 vprp bot prp 0
-xmrp prp gpoff arp vdd sg13_lv_pmos w={wrefp} l=0.13u ng=1 as={wrefp*0.34u} ad={wrefp*0.34u} ps={2*(wrefp+0.34u)} pd={2*(wrefp+0.34u)}
+xmrp prp grefp arp vdd sg13_lv_pmos w={wrefp} l=0.13u ng=1 as={wrefp*0.34u} ad={wrefp*0.34u} ps={2*(wrefp+0.34u)} pd={2*(wrefp+0.34u)}
 
 * VCM STACK SWITCH, PLATE AT REFN
 vav1 vcm av1 0
 vpv1 bot pv1 0
-xmv1 pv1 goff av1 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
+xmv1 pv1 gstack av1 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
 
 * VCM STACK SWITCH, PLATE AT REFP
 vav2 vcm av2 0
 vpv2 top pv2 0
-xmv2 pv2 goff av2 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
+xmv2 pv2 gstack av2 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
 
 * MIDDLE STACK SWITCH, HIGH INPUT PLATE AGAINST A REF PLATE AT REFN
 vam1 hi am1 0
 vpm1 bot pm1 0
-xmm1 pm1 goff am1 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
+xmm1 pm1 gstack am1 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
 
 * MIDDLE STACK SWITCH, LOW INPUT PLATE AGAINST A REF PLATE AT REFP
 vam2 lo am2 0
 vpm2 top pm2 0
-xmm2 pm2 goff am2 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
+xmm2 pm2 gstack am2 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
 
 * OUTPUT STACK SWITCH, HIGH INPUT PLATE AGAINST C1 AT 0
 vao1 hi ao1 0
 vpo1 bot po1 0
-xmo1 po1 goff ao1 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
+xmo1 po1 gstack ao1 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
 
 * OUTPUT STACK SWITCH, LOW INPUT PLATE AGAINST C1 AT VDD
 vao2 lo ao2 0
 vpo2 top po2 0
-xmo2 po2 goff ao2 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
+xmo2 po2 gstack ao2 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
 
 * MIDDLE NODE AT -0.3 V: INPUT SWITCH AND REFN SWITCH
 vaxin hi axin 0
 vpxin neg pxin 0
-xmxin pxin goff axin 0 sg13_lv_nmos w={win} l=0.13u ng=1 as={win*0.34u} ad={win*0.34u} ps={2*(win+0.34u)} pd={2*(win+0.34u)}
+xmxin pxin gin axin 0 sg13_lv_nmos w={win} l=0.13u ng=1 as={win*0.34u} ad={win*0.34u} ps={2*(win+0.34u)} pd={2*(win+0.34u)}
 vaxrn bot axrn 0
 vpxrn neg pxrn 0
-xmxrn pxrn goff axrn 0 sg13_lv_nmos w={wrefn} l=0.13u ng=1 as={wrefn*0.34u} ad={wrefn*0.34u} ps={2*(wrefn+0.34u)} pd={2*(wrefn+0.34u)}
+xmxrn pxrn grefn axrn 0 sg13_lv_nmos w={wrefn} l=0.13u ng=1 as={wrefn*0.34u} ad={wrefn*0.34u} ps={2*(wrefn+0.34u)} pd={2*(wrefn+0.34u)}
 
 .control
 set num_threads=1
@@ -142,8 +146,14 @@ let middle_na = vecmax(part)
 if time[last] lt 19.99e-6
   let leak_na = 1e6
 end
-let gate_nmos_v = v(goff)[last]
-let gate_pmos_v = v(gpoff)[last]
+let gate_nmos_v = v(gin)[last]
+if v(grefn)[last] gt gate_nmos_v
+  let gate_nmos_v = v(grefn)[last]
+end
+if v(gstack)[last] gt gate_nmos_v
+  let gate_nmos_v = v(gstack)[last]
+end
+let gate_pmos_v = v(grefp)[last]
 print input_na refn_na refp_na stack_vcm_na stack_middle_na stack_out_na leak_na middle_na gate_nmos_v gate_pmos_v
 .endc
 

@@ -2,10 +2,9 @@
 
 * Each side has two Cs that sample (input - reference) in phase 1. In phase 2 they are
 * stacked in series from vcm to C1, so twice the sampled voltage shares with C1 through Cs/2.
-* ph1e is not used inside: the four DAC gates arrive already gated with it. The port stays so
-* that the list matches the other blocks' view of this one.
+* The DAC gates arrive already gated with ph1e, so this block needs no early phase.
 
-.subckt integrator1 inp inn refp refn vcm ph1 ph1e ph2 dacnp dacnn dacpp dacpn outp outn vdd vss
+.subckt integrator1 inp inn refp refn vcm ph1 ph2 dacnp dacnn dacpp dacpn outp outn vdd vss
 
 * P SIDE CAPACITORS
 * Cs is one 14.14 um unit (0.3 pF). The MIM lower plate goes to the ref plates, so that

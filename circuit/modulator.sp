@@ -3,27 +3,24 @@
 * Wire loads are estimates until the layout exists: 0.1 fF/um of Metal2 over a route of about
 * 100 um for the boosted gates and the clock (10 fF), 50 um for the other nets (5 fF).
 
+* DOUBLER PUMP SIZES
+* Set here once. The doubler and switch leakage benches take the same values.
+.param cpump_ph1 = 16u    ; 4 input switches of 0.6 um and 2 Cs2 switches of 0.3 um
+.param cpump_ph1e = 14u   ; 2 Cs2 plate switches of 0.3 um
+.param cpump_ph2 = 18u    ; 6 stack switches of 0.5 um and 4 Cs2 switches of 0.3 um
+.param cpump_dac = 15u    ; 2 refn NMOS of 0.3 um or 2 refp PMOS of 0.5 um
+
 .subckt modulator inp inn refp refn vcm clk bit_logic clk_logic vdd vdd_logic vss
 
 * INTEGRATORS
-xint1 inp inn refp refn vcm ph1b ph1eb ph2b dacnpb dacnnb dacppb dacpnb v1p v1n vdd vss integrator1
+xint1 inp inn refp refn vcm ph1b ph2b dacnpb dacnnb dacppb dacpnb v1p v1n vdd vss integrator1
 xint2 v1p v1n vcm ph1b ph1eb ph2b v2p v2n vss integrator2
 
 * COMPARATOR
 xcmp v2p v2n v1p v1n clkc q qb valid vdd vss comparator
 
-* PHASE GENERATOR
-xph clk q qb valid ph1b ph2b ph1 ph1e ph2 ph2e clkc dacnp dacnn dacpp dacpn vdd vss
-+ dacnpb dacnnb dacppb dacpnb phases
-
-* DOUBLERS
-xdph1 ph1 ph1b clk vdd vss doubler
-xdph1e ph1e ph1eb clk vdd vss doubler
-xdph2 ph2 ph2b clk vdd vss doubler
-xddacnp dacnp dacnpb clk vdd vss doubler
-xddacnn dacnn dacnnb clk vdd vss doubler
-xddacpp dacpp dacppb clk vdd vss doubler
-xddacpn dacpn dacpnb clk vdd vss doubler
+* PHASES AND DOUBLERS
+xclk clk q qb valid clkc ph1b ph1eb ph2b dacnpb dacnnb dacppb dacpnb vdd vss clocking
 
 * LEVEL SHIFTERS
 xlsbit q bit_logic vdd vdd_logic vss level_shifter
@@ -44,10 +41,31 @@ xwclkc clkc vss cparasitic c=5f
 xwq q vss cparasitic c=5f
 xwqb qb vss cparasitic c=5f
 xwvalid valid vss cparasitic c=5f
+xwbit bit_logic vss cparasitic c=10f
+xwclkl clk_logic vss cparasitic c=10f
+
+.ends modulator
+
+* Phase generator and the seven doublers, one for each boosted gate. The doubler bench
+* instantiates this subcircuit as it stands.
+.subckt clocking clk q qb valid clkc ph1b ph1eb ph2b dacnpb dacnnb dacppb dacpnb vdd vss
+
+xph clk q qb valid ph1b ph2b ph1 ph1e ph2 clkc dacnp dacnn dacpp dacpn vdd vss
++ dacnpb dacnnb dacppb dacpnb phases
+
+* DOUBLERS
+xdph1 ph1 ph1b clk vdd vss doubler cpump={cpump_ph1}
+xdph1e ph1e ph1eb clk vdd vss doubler cpump={cpump_ph1e}
+xdph2 ph2 ph2b clk vdd vss doubler cpump={cpump_ph2}
+xddacnp dacnp dacnpb clk vdd vss doubler cpump={cpump_dac}
+xddacnn dacnn dacnnb clk vdd vss doubler cpump={cpump_dac}
+xddacpp dacpp dacppb clk vdd vss doubler cpump={cpump_dac}
+xddacpn dacpn dacpnb clk vdd vss doubler cpump={cpump_dac}
+
+* WIRE LOADS
 xwph1 ph1 vss cparasitic c=5f
 xwph1e ph1e vss cparasitic c=5f
 xwph2 ph2 vss cparasitic c=5f
-xwph2e ph2e vss cparasitic c=5f
 xwdacnp dacnp vss cparasitic c=5f
 xwdacnn dacnn vss cparasitic c=5f
 xwdacpp dacpp vss cparasitic c=5f
@@ -59,7 +77,5 @@ xwdacnpb dacnpb vss cparasitic c=10f
 xwdacnnb dacnnb vss cparasitic c=10f
 xwdacppb dacppb vss cparasitic c=10f
 xwdacpnb dacpnb vss cparasitic c=10f
-xwbit bit_logic vss cparasitic c=10f
-xwclkl clk_logic vss cparasitic c=10f
 
-.ends modulator
+.ends clocking

@@ -1,4 +1,4 @@
-.subckt phases clk q qb valid ph1b ph2b ph1 ph1e ph2 ph2e clkc dacnp dacnn dacpp dacpn vdd vss
+.subckt phases clk q qb valid ph1b ph2b ph1 ph1e ph2 clkc dacnp dacnn dacpp dacpn vdd vss
 + dacnpb dacnnb dacppb dacpnb
 * The boosted DAC gates come back (dacnpb, dacnnb, dacppb, dacpnb) so that ph1 falls and ph2
 * starts only after every DAC switch is off, and so that a side's refn switch closes only after
