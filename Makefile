@@ -2,14 +2,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: modulator test pytest signoff clean
+.PHONY: modulator test pytest signoff loop-sweep clean
 
 modulator:
 	signoff sim signoff/bazel.toml modulator --corner tt
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet pytest
+	$(PYTHON) -m pip install --quiet pytest numpy
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -18,6 +18,13 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
+
+# Loop-weight sweep of the real-number model, recorded in doc/loop_weight.md
+loop-sweep: $(PYTHON)
+	mkdir -p build
+	$(PYTHON) scripts/loop_sweep.py --weights 0.05 0.06 0.08 0.1 0.12 0.15 0.1667 0.2 0.23 0.25 0.3 0.4 0.6 1 \
+		--noise-weights 0.1 0.15 0.1667 0.2 0.4 1 > build/loop_sweep.txt
+	cat build/loop_sweep.txt
 
 clean:
 	rm -rf build
