@@ -33,8 +33,10 @@ xdut inp inn refp refn vcm clk bit clk_logic vdd vdd_logic 0 modulator
 * One sg13g2_inv_1 on each shifter output stands in for a flip-flop pin of the decimator. Its
 * input (2.9 fF in the kit's Liberty) matches the clock pin of sg13g2_dfrbp_1 (2.8 fF) and
 * exceeds its D pin (1.5 fF), at 2 devices instead of 30.
-xbitload bitn bit vdd_logic 0 sg13g2_inv_1
-xclkload clkn clk_logic vdd_logic 0 sg13g2_inv_1
+* They have a supply of their own, so that their draw stays out of the modulator's power.
+vdecimator vdd_decimator 0 pwl(0 0 10u {vdd_logic})
+xbitload bitn bit vdd_decimator 0 sg13g2_inv_1
+xclkload clkn clk_logic vdd_decimator 0 sg13g2_inv_1
 
 * START
 * C1 and C2 start at vcm. The common mode otherwise needs about 30 cycles a time constant to
@@ -58,7 +60,8 @@ wrdata modulator_waves.txt v(clk) v(xdut.q) v(xdut.valid)
 wrdata modulator_states.txt v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vcm)
 
 * POWER OVER THE COUNTED CYCLES
-* Each source's voltage times the current it delivers. refn sits at 0 V and adds nothing.
+* Each source's voltage times the current it delivers. refn sits at 0 V and adds nothing. The
+* total includes the level shifters' draw from the 1.2 V supply.
 let p_vdd = -v(vdd)*i(vdd)
 let p_refp = -v(refp_src)*i(vrefp)
 let p_vcm = -v(vcm_src)*i(vvcm)
@@ -72,7 +75,7 @@ meas tran analog_w avg p_vdd from=260u to=1260u
 meas tran refp_w avg p_refp from=260u to=1260u
 meas tran vcm_w avg p_vcm from=260u to=1260u
 meas tran logic_w avg p_logic from=260u to=1260u
-let power_uw = 1e6*(analog_w + refp_w + vcm_w)
+let power_uw = 1e6*(analog_w + refp_w + vcm_w + logic_w)
 let power_vdd_uw = 1e6*analog_w
 let power_refp_uw = 1e6*refp_w
 let power_vcm_uw = 1e6*vcm_w
@@ -88,7 +91,8 @@ meas tran cm1_v avg cm1 from=260u to=1260u
 meas tran cm2_v avg cm2 from=260u to=1260u
 let cm1_mv = 1e3*cm1_v
 let cm2_mv = 1e3*cm2_v
+let cm_split_mv = cm1_mv - cm2_mv
 
-print power_uw power_vdd_uw power_refp_uw power_vcm_uw power_logic_uw cm1_mv cm2_mv
+print power_uw power_vdd_uw power_refp_uw power_vcm_uw power_logic_uw cm1_mv cm2_mv cm_split_mv
 .endc
 .end

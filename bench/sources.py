@@ -81,8 +81,49 @@ def doubler_sources():
     return "\n".join([doubler_clock_ramp(), doubler_bit("q", 0), doubler_bit("qb", 1)])
 
 
+# GATE STRESS BENCH
+STRESS_FIRST = 3             # first clock at full swing
+STRESS_SWITCH = 11           # input steps from -0.5 to +0.5 full scale
+STRESS_LAST = 18
+
+
+def stress_bit(cycle):
+    """Ones-density 0.25 at -0.5 full scale and 0.75 at +0.5, as the loop gives near there."""
+    if cycle < STRESS_FIRST:
+        return 0
+    if cycle < STRESS_SWITCH:
+        return 1 if cycle % 4 == 0 else 0
+    return 0 if cycle % 4 == 0 else 1
+
+
+def stress_bit_source(name, inverted):
+    """q settles 300 ns into phase 1 of each cycle."""
+    points = [(0.0, stress_bit(0))]
+    for cycle in range(1, STRESS_LAST + 1):
+        if stress_bit(cycle) != stress_bit(cycle - 1):
+            edge = cycle * PERIOD + 300
+            points.append((edge, stress_bit(cycle - 1)))
+            points.append((edge + 5, stress_bit(cycle)))
+    body = " ".join(f"{time:.4f}n {('{vdd*1}' if value != inverted else '0')}" for time, value in points)
+    return f"v{name} {name}_src 0 pwl({body})"
+
+
+def stress_input_source(name, sign):
+    """Input side at -0.5 full scale, then +0.5 from clock STRESS_SWITCH, following the ramp."""
+    low, high = ("0.25", "0.75") if sign > 0 else ("0.75", "0.25")
+    edge = STRESS_SWITCH * PERIOD
+    return (f"v{name} {name}_src 0 pwl(0 0 10u {{vdd*{low}}} {edge:.4f}n {{vdd*{low}}} "
+            f"{edge + 5:.4f}n {{vdd*{high}}})")
+
+
+def gate_stress_sources():
+    return "\n".join([doubler_clock_ramp(), stress_bit_source("q", 0), stress_bit_source("qb", 1),
+                      stress_input_source("inp", 1), stress_input_source("inn", -1)])
+
+
 def check():
-    decks = {"integrator.sp": integrator_sources(), "doubler.sp": doubler_sources()}
+    decks = {"integrator.sp": integrator_sources(), "doubler.sp": doubler_sources(),
+             "gate_stress.sp": gate_stress_sources()}
     missing = []
     for deck, text in decks.items():
         with open(os.path.join(HERE, deck)) as handle:
@@ -96,12 +137,14 @@ def check():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck", choices=["integrator", "doubler", "check"])
+    parser.add_argument("deck", choices=["integrator", "doubler", "gate_stress", "check"])
     args = parser.parse_args()
     if args.deck == "integrator":
         print(integrator_sources())
     elif args.deck == "doubler":
         print(doubler_sources())
+    elif args.deck == "gate_stress":
+        print(gate_stress_sources())
     else:
         missing = check()
         for line in missing:

@@ -6,16 +6,18 @@ xmckp clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xmckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ half the PMOS width
 
 * PREAMPLIFIER TAILS
-* Each pair has its own tail so that a common-mode difference between the integrators does not move the weight a.
-xmtail2 tail2 clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ switch, small drop next to the input pair
-xmtail1 tail1 clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ same as tail2, weight a = 1
+* Each pair has its own tail, scaled with its pair, so that the weight a is a width ratio.
+xmtail2 tail2 clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=5 as=0.88p ad=0.88p ps=7.0u pd=7.0u   $ switch, small drop next to the input pair
+xmtail1 tail1 clkb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ one finger of tail2, weight a = 0.2
 
 * INPUT PAIRS
-* 2 um2 a device holds both pairs together to about 3 mV of offset sigma at the summing input
-xmin2p ap in2p tail2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ offset, area 2 um2
-xmin2n an in2n tail2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ matched to xmin2p
-xmin1p ap in1p tail1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ same size as pair 2, weight a = 1
-xmin1n an in1n tail1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ matched to xmin1p
+* Pair 2 is five fingers of pair 1's device, so a = 0.2 follows the finger count at every
+* corner. Both run near weak inversion at vdd/4, where the weight also follows the difference
+* of the two integrators' common modes, a factor of 2 for 30 mV at slow.
+xmin2p ap in2p tail2 vdd sg13_lv_pmos w=4u l=0.5u ng=5 as=0.88p ad=0.88p ps=7.0u pd=7.0u   $ offset, area 2 um2
+xmin2n an in2n tail2 vdd sg13_lv_pmos w=4u l=0.5u ng=5 as=0.88p ad=0.88p ps=7.0u pd=7.0u   $ matched to xmin2p
+xmin1p ap in1p tail1 vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ one finger of pair 2, weight a = 0.2
+xmin1n an in1n tail1 vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ matched to xmin1p
 
 * PREAMPLIFIER RESET
 xmrstap ap clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ clears ap within the reset phase

@@ -32,7 +32,12 @@ xmpb boost pa pb boost sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 * LEVEL SHIFT TO THE BOOSTED RAIL
 xinn inb in vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum input inverter
 xinp inb in vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xidn ind inb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ in, one gate later
+xidp ind inb vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xlsnl lo in vss vss sg13_lv_nmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 0.35u has the lowest threshold, wins at 0.55 V
+* lo is held low until hi has fallen. Without this hold, hi's fall coupled through the gate of
+* xlspl pulled the floating lo 0.3 V below ground, 1.57 V across the output devices at fast.
+xlsnd lo ind vss vss sg13_lv_nmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as xlsnl
 xlsnr hi inb vss vss sg13_lv_nmos w=1u l=0.35u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * long PMOS so the NMOS at Vgs = vdd wins against 2 vdd
 xlspl lo hi boost boost sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -1,0 +1,144 @@
+comparator weight a of the v1 pair against the v2 pair, at the integrators' common modes
+
+* SUPPLY
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* CLOCK
+* One phase-1 pulse from 2 us. Each search step is a fresh run up to the end of that pulse.
+vclock clksrc 0 pulse(0 {vdd} 2u 5n 5n 1.94813u 23.4375u)
+rclock clksrc clk 1k
+
+* INPUTS
+* Both integrators sit about 20 mV above vcm in the modulator. The search alters these sources,
+* and the operating point of each step charges the capacitors through 1 MOhm.
+vin2p src2p 0 {vdd/4+0.02}
+vin2n src2n 0 {vdd/4+0.02}
+vin1p src1p 0 {vdd/4+0.02}
+vin1n src1n 0 {vdd/4+0.02}
+rin2p src2p in2p 1meg
+rin2n src2n in2n 1meg
+rin1p src1p in1p 1meg
+rin1n src1n in1n 1meg
+
+* INTEGRATOR CAPACITORS
+xc1p in1p vss cap_cmim w=56.56u l=56.56u   $ C1 of integrator1, 4.8 pF
+xc1n in1n vss cap_cmim w=56.56u l=56.56u
+xc2p in2p vss cap_cmim w=25.17u l=25.17u   $ C2 of integrator2, 0.95 pF
+xc2n in2n vss cap_cmim w=25.17u l=25.17u
+
+* DEVICE UNDER TEST
+xdut in2p in2n in1p in1n clk q qb valid vdd vss comparator
+
+* OUTPUT LOADS
+* The gates that q, qb and valid drive in the phase generator, and the bit's level shifter.
+vlogic vdd_logic 0 {vdd_logic}
+xlsbit q bit vdd vdd_logic vss level_shifter
+xlqn1 lq1 q vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xlqp1 lq1 q vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlqn2 lq2 q vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xlqp2 lq2 q vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlbn1 lb1 qb vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xlbp1 lb1 qb vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlbn2 lb2 qb vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xlbp2 lb2 qb vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xlvn1 lv1 valid vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xlvp1 lv1 valid vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcwq q vss cparasitic c=5f
+xcwqb qb vss cparasitic c=5f
+xcwvalid valid vss cparasitic c=5f
+
+.ic v(q)=0 v(qb)={vdd}
+.option abstol=1e-10
+.csparam vsupply = {vdd}
+
+.control
+set num_threads=1
+let quarter = vsupply/4
+
+* CASES
+* v1 differential and v1 common mode against v2's, both 20 mV above vcm. A trip is the v2
+* differential at which the decision turns, so a = (trip(-x) - trip(+x)) / 2x.
+setplot const
+let threshold = vsupply/2
+let v1_diff = 0*vector(8)
+let v1_shift = 0*vector(8)
+let v1_diff[0] = 0.02
+let v1_diff[1] = -0.02
+let v1_diff[2] = 0.09
+let v1_diff[3] = -0.09
+let v1_diff[4] = 0.02
+let v1_diff[5] = -0.02
+let v1_diff[6] = 0.02
+let v1_diff[7] = -0.02
+let v1_shift[4] = 0.015
+let v1_shift[5] = 0.015
+let v1_shift[6] = -0.015
+let v1_shift[7] = -0.015
+let trip = 0*vector(8)
+let base = quarter + 0.02
+
+* TRIP SEARCH
+* Bisection between -100 and +100 mV, 12 steps to 0.05 mV. A trip at either end of the range
+* marks the case as failed.
+let case = 0
+while case < 8
+  let low = -0.1
+  let high = 0.1
+  let cm1 = base + v1_shift[case]
+  let in1p_level = cm1 + v1_diff[case]/2
+  let in1n_level = cm1 - v1_diff[case]/2
+  alter vin1p dc = in1p_level
+  alter vin1n dc = in1n_level
+  let step = 0
+  while step < 12
+    let middle = (low + high)/2
+    let in2p_level = base + middle/2
+    let in2n_level = base - middle/2
+    alter vin2p dc = in2p_level
+    alter vin2n dc = in2n_level
+    destroy all
+    tran 10n 3.95u
+    let qread = 0
+    meas tran qread find v(q) at=3.9u
+    if qread > threshold
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let trip[case] = (low + high)/2
+  if low < -0.0999 or high > 0.0999
+    let trip[case] = 1
+  end
+  let case = case + 1
+end
+
+* WEIGHTS
+let weight = (trip[1] - trip[0])/0.04
+let weight_full = (trip[3] - trip[2])/0.18
+let weight_cm_up = (trip[5] - trip[4])/0.04
+let weight_cm_down = (trip[7] - trip[6])/0.04
+let offset_mv = -1e3*(trip[0] + trip[1])/2
+let failed = 0
+let case = 0
+while case < 8
+  if trip[case] > 0.5
+    let failed = 1
+  end
+  let case = case + 1
+end
+if failed > 0
+  let weight = -1
+  let weight_full = -1
+  let weight_cm_up = -1
+  let weight_cm_down = -1
+  let offset_mv = 1e3
+end
+let trip_mv = 1e3*trip
+print trip_mv
+print weight weight_full weight_cm_up weight_cm_down offset_mv
+.endc
+
+.end
