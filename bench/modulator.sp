@@ -4,7 +4,8 @@ Bazel modulator at a DC input of +0.25 full scale
 
 * SUPPLIES
 * Both supplies ramp over 10 us before the clock starts, so every latch and pump starts from a
-* defined state.
+* defined state. Without the ramp, a run at slow with trtol 15 stopped with "timestep too small"
+* on refp within the first microsecond.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vlogic vdd_logic 0 pwl(0 0 10u {vdd_logic})
 
@@ -23,7 +24,7 @@ rinp inp_src inp 10k
 rinn inn_src inn 10k
 
 * CLOCK, 256 KHZ
-* First rising edge at 10 us. 320 cycles follow: 64 settling and 256 counted.
+* First rising edge at 10 us. 264 cycles follow: 8 settling and 256 counted.
 vclk clk_src 0 pulse(0 {vdd} 10u 5n 5n 1948.125n 3906.25n)
 rclk clk_src clk 1k
 
@@ -39,23 +40,35 @@ xbitload bitn bit vdd_decimator 0 sg13g2_inv_1
 xclkload clkn clk_logic vdd_decimator 0 sg13g2_inv_1
 
 * START
-* C1 and C2 start at vcm. The common mode otherwise needs about 30 cycles a time constant to
-* come up from 0 V, longer than the settling window.
-.ic v(xdut.v1p)={vdd/4} v(xdut.v1n)={vdd/4} v(xdut.v2p)={vdd/4} v(xdut.v2n)={vdd/4}
-+ v(xdut.xint1.xc1p.1)={vdd/4} v(xdut.xint1.xc1n.1)={vdd/4}
-+ v(xdut.xint2.xc2p.1)={vdd/4} v(xdut.xint2.xc2n.1)={vdd/4}
+* C1 and C2 start at the loop's equilibrium, with common modes 17 and 21 mV above vcm, the middle
+* of where the corners settle, and differential states of +5 and +4 mV, the loop's mean. A common
+* mode started at vcm is still rising after 64 cycles, and an exact tie at the first decision
+* can hold the latch. By the loop equations a start within 50 mV of equilibrium counts within
+* one of the long-run density after 4 cycles, and the doublers reach their level in 2, so 8
+* settling cycles are left out. The cap_cmim inner nodes are set with their nets, because with
+* uic they would otherwise start at 0 V.
+.ic v(xdut.v1p)={vdd/4+0.0195} v(xdut.v1n)={vdd/4+0.0145} v(xdut.v2p)={vdd/4+0.023} v(xdut.v2n)={vdd/4+0.019}
++ v(xdut.xint1.xc1p.1)={vdd/4+0.0195} v(xdut.xint1.xc1n.1)={vdd/4+0.0145}
++ v(xdut.xint2.xc2p.1)={vdd/4+0.023} v(xdut.xint2.xc2n.1)={vdd/4+0.019}
+
+* SOLVER
+* trtol at 25 instead of 7 lets the edges take larger steps while reltol still sets Newton's
+* convergence on the integrator charges. It saves a third of the Newton iterations. Looser
+* truncation let the comparator decide against the sign of inputs of several mV, though every
+* decision stayed valid and the density within a count. chgtol at 0.1 pC did so in up to 45 of
+* 256 decisions and raised the rms of v1 by 6%. trtol 40, chgtol 0.2 pC, vntol 10 uV, abstol
+* 100 pA and a 1 us step limit each stopped some run with "timestep too small" on refp.
+.option trtol=25
 
 .control
 set num_threads=1
 save v(clk) v(xdut.q) v(xdut.valid) v(vdd) v(refp_src) v(vcm_src) v(vdd_logic) v(vcm)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + i(vdd) i(vrefp) i(vrefn) i(vvcm) i(vlogic)
-* A 50 ns step limit instead of the 10 ns print step cut the time points of a 20-cycle run by a
-* third and its run time by about a tenth.
-tran 10n 1260u 0 50n uic
+tran 10n 1041.25u 0 50n uic
 
 * BITSTREAM
-* 64 settling and 256 counted cycles, read by scripts/density.py.
+* 8 settling and 256 counted cycles, read by scripts/density.py.
 wrdata modulator_waves.txt v(clk) v(xdut.q) v(xdut.valid)
 wrdata modulator_states.txt v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vcm)
 
@@ -71,10 +84,10 @@ let analog_w = 1
 let refp_w = 1
 let vcm_w = 1
 let logic_w = 1
-meas tran analog_w avg p_vdd from=260u to=1260u
-meas tran refp_w avg p_refp from=260u to=1260u
-meas tran vcm_w avg p_vcm from=260u to=1260u
-meas tran logic_w avg p_logic from=260u to=1260u
+meas tran analog_w avg p_vdd from=41.25u to=1041.25u
+meas tran refp_w avg p_refp from=41.25u to=1041.25u
+meas tran vcm_w avg p_vcm from=41.25u to=1041.25u
+meas tran logic_w avg p_logic from=41.25u to=1041.25u
 let power_uw = 1e6*(analog_w + refp_w + vcm_w + logic_w)
 let power_vdd_uw = 1e6*analog_w
 let power_refp_uw = 1e6*refp_w
@@ -87,12 +100,22 @@ let cm1 = 0.5*(v(xdut.v1p) + v(xdut.v1n)) - v(vcm)
 let cm2 = 0.5*(v(xdut.v2p) + v(xdut.v2n)) - v(vcm)
 let cm1_v = 1
 let cm2_v = 1
-meas tran cm1_v avg cm1 from=260u to=1260u
-meas tran cm2_v avg cm2 from=260u to=1260u
+meas tran cm1_v avg cm1 from=41.25u to=1041.25u
+meas tran cm2_v avg cm2 from=41.25u to=1041.25u
 let cm1_mv = 1e3*cm1_v
 let cm2_mv = 1e3*cm2_v
 let cm_split_mv = cm1_mv - cm2_mv
 
-print power_uw power_vdd_uw power_refp_uw power_vcm_uw power_logic_uw cm1_mv cm2_mv cm_split_mv
+* RIPPLE OF THE FIRST INTEGRATOR
+let v1 = v(xdut.v1p) - v(xdut.v1n)
+let v1_rms_v = 1
+meas tran v1_rms_v rms v1 from=41.25u to=1041.25u
+let v1_rms_mv = 1e3*v1_rms_v
+
+print power_uw power_vdd_uw power_refp_uw power_vcm_uw power_logic_uw cm1_mv cm2_mv cm_split_mv v1_rms_mv
+
+* RUN TIME
+* scripts/run_time.py reads these lines from the log.
+rusage all
 .endc
 .end

@@ -118,13 +118,16 @@ The project needs these tools on the machine:
 
 ## Run times
 
-CPU time on one thread, a bench at one corner, measured on this machine. The modulator figures
-were read from the ngspice processes of the CI run of commit e194a10, the others with
-`/usr/bin/time` around `signoff sim` of the same benches during this work.
+CPU time on one thread, a bench at one corner, measured on this machine. The modulator bench
+prints its own CPU seconds a cycle (`cpu_s_per_cycle`) and Newton iterations a cycle. Its tt
+figure is from `signoff sim signoff/bazel.toml modulator --corner tt -j 1` on the deck of this
+commit. The other figures were read with `/usr/bin/time` around `signoff sim` of the same benches
+during earlier work, and the modulator's slow and fast figures are from trials of the same
+settings on the first cut (a = 1).
 
 | bench | runs in CI | CPU a run |
 |---|---|---|
-| modulator (320 cycles) | tt, slow, fast | 29 min at tt and fast, 38 min at slow |
+| modulator (264 cycles) | tt, slow, fast | 30.0 min at tt (6.81 s a cycle); 36 min at slow and 30 min at fast on the first cut |
 | doubler | tt, slow, fast, fast at 0 C, 30 samples at slow | 48 s |
 | comparator | slow | 23 s |
 | comparator_mismatch | 30 samples at slow | 8.5 s |
@@ -133,11 +136,10 @@ were read from the ngspice processes of the CI run of commit e194a10, the others
 | switch_leakage | fast | 3 s |
 | planted fault comparator_input_offset | 30 samples at slow | 8.3 s |
 
-The first 320-cycle modulator run at slow, with a 10 ns step limit, had not finished after
-30 CPU minutes, and its notes are in `doc/failures/modulator-bench-run-time.md`. The modulator
-bench is 5 to 6 times the 6 minutes planned for it. The CI run of commit e194a10 took 39.5
-minutes of wall time and 141 CPU minutes on this machine's 8 cores, so a 2-core machine would
-need about 75 minutes.
+The modulator bench is 3 times the aim of 10 CPU minutes a corner, and its notes are in
+`doc/failures/modulator-bench-run-time.md`. It is listed as `modulator_run_time` in
+`signoff/pending`. The CI run of commit e194a10, with the 320-cycle bench, took 39.5 minutes of
+wall time and 141 CPU minutes on this machine's 8 cores.
 
 ## Open items
 
