@@ -19,12 +19,9 @@ rtop top_src top 1k
 rbot bot_src bot 1k
 rcm vcm_src vcm 1k
 
-* MIDDLE NODE BELOW GROUND
-* A stack middle released alone would start phase 2 near vcm + vin - refp. The stack switches
-* close together, so it stays near (vcm + v1)/2 instead. The -0.3 V case is forward conduction
-* of an NMOS with its gate at 0 V, and is printed apart as middle_na.
-vneg neg_src 0 -0.3
-rneg neg_src neg 1k
+* STACK MIDDLE NODE
+* The stack switches close together, so the middle node stays near (vcm + v1)/2 and never goes
+* below ground (middle_min_mv of the gate stress bench). The cases with a plate at 0 V bound it.
 
 * GATES
 * Each switch is held off by the doubler that drives it in the modulator, at the pump size set
@@ -36,6 +33,11 @@ rclk clk_src clk 1k
 xdph1 0 gin clk vdd 0 doubler cpump={cpump_ph1}
 xddacn 0 grefn clk vdd 0 doubler cpump={cpump_dac}
 xddacp vdd grefp clk vdd 0 doubler cpump={cpump_dac}
+* The refp doubler is held with its input high for the whole run, as dacpnb is while the bit
+* stays at one, and carries its full load: the other side's refp switch and the wire.
+xlrefp refp_far grefp refp_far vdd sg13_lv_pmos w={wrefp} l=0.13u ng=1 as={wrefp*0.34u} ad={wrefp*0.34u} ps={2*(wrefp+0.34u)} pd={2*(wrefp+0.34u)}
+xwgrefp grefp 0 cparasitic c=10f
+vrefp_far refp_far 0 {vdd}
 xdph2 0 gstack clk vdd 0 doubler cpump={cpump_ph2}
 
 * INPUT SWITCH, HIGH INPUT AGAINST A PLATE AT 0
@@ -88,22 +90,15 @@ vao2 lo ao2 0
 vpo2 top po2 0
 xmo2 po2 gstack ao2 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
 
-* MIDDLE NODE AT -0.3 V: INPUT SWITCH AND REFN SWITCH
-vaxin hi axin 0
-vpxin neg pxin 0
-xmxin pxin gin axin 0 sg13_lv_nmos w={win} l=0.13u ng=1 as={win*0.34u} ad={win*0.34u} ps={2*(win+0.34u)} pd={2*(win+0.34u)}
-vaxrn bot axrn 0
-vpxrn neg pxrn 0
-xmxrn pxrn grefn axrn 0 sg13_lv_nmos w={wrefn} l=0.13u ng=1 as={wrefn*0.34u} ad={wrefn*0.34u} ps={2*(wrefn+0.34u)} pd={2*(wrefn+0.34u)}
-
 .control
 set num_threads=1
-tran 10n 20u
+* 40 clock cycles
+tran 10n 156.25u
 let last = length(time) - 1
 
 * Each switch is read at its driving node and at its plate, and the larger is kept, since the
 * plate side also carries the junction leakage.
-let leak = vector(22)
+let leak = vector(20)
 let leak[0] = abs(i(vain1)[last])
 let leak[1] = abs(i(vpin1)[last])
 let leak[2] = abs(i(vain2)[last])
@@ -124,8 +119,6 @@ let leak[16] = abs(i(vao1)[last])
 let leak[17] = abs(i(vpo1)[last])
 let leak[18] = abs(i(vao2)[last])
 let leak[19] = abs(i(vpo2)[last])
-let leak[20] = abs(i(vpxin)[last])
-let leak[21] = abs(i(vpxrn)[last])
 let leak = 1e9*leak
 let part = leak[0,3]
 let input_na = vecmax(part)
@@ -141,9 +134,7 @@ let part = leak[16,19]
 let stack_out_na = vecmax(part)
 let part = leak[0,19]
 let leak_na = vecmax(part)
-let part = leak[20,21]
-let middle_na = vecmax(part)
-if time[last] lt 19.99e-6
+if time[last] lt 156.24e-6
   let leak_na = 1e6
 end
 let gate_nmos_v = v(gin)[last]
@@ -154,7 +145,18 @@ if v(gstack)[last] gt gate_nmos_v
   let gate_nmos_v = v(gstack)[last]
 end
 let gate_pmos_v = v(grefp)[last]
-print input_na refn_na refp_na stack_vcm_na stack_middle_na stack_out_na leak_na middle_na gate_nmos_v gate_pmos_v
+
+* HELD REFP GATE
+* Lowest level of the held gate in the fifth and in the last cycle, against vdd.
+let supply = v(vdd)[last]
+let held_fifth_v = 1
+let held_last_v = 1
+meas tran held_fifth_v min v(grefp) from=15.625u to=19.53125u
+meas tran held_last_v min v(grefp) from=152.34375u to=156.25u
+let held_ratio = held_last_v/supply
+let held_droop_mv = 1e3*(held_fifth_v - held_last_v)
+print input_na refn_na refp_na stack_vcm_na stack_middle_na stack_out_na leak_na gate_nmos_v gate_pmos_v
+print held_ratio held_droop_mv
 .endc
 
 .end

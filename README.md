@@ -94,6 +94,8 @@ falling clk edge that ends phase 1.
 |---|---|
 | `make` | runs the whole modulator at the typical corner (0.6 V, 27 C) and prints density and power |
 | `make test` | what CI runs: the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`doc/crossings.md`) |
+| `make loop-sweep` | the loop-weight sweep of the real-number model (`doc/loop_weight.md`) |
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -110,6 +112,10 @@ The project needs these tools on the machine:
 | `circuit/` | the six leaf blocks and the top level `modulator` |
 | `bench/` | ngspice testbenches, one per figure group |
 | `scripts/density.py` | ones-density of the bitstream from the modulator bench's waveforms |
+| `scripts/run_time.py` | CPU seconds and Newton iterations a cycle from the modulator bench's log |
+| `scripts/window_noise.py` | comparator noise at the summing input from the .noise density and the integration window |
+| `scripts/sndr.py`, `scripts/loop_sweep.py` | SNDR of a bitstream, and the loop-weight sweep on the model |
+| `model/` | the real-number SystemVerilog model of the loop and its Icarus testbench |
 | `bench/sources.py` | writes the piecewise-linear sources of the integrator and doubler testbenches |
 | `scripts/plot_modulator.py` | makes the PNG plots in `doc/` from the run folders of the modulator and doubler benches |
 | `signoff/` | the configuration, the locked limits (an unchanged copy) and the pending list |

@@ -17,5 +17,13 @@ closes in phase 1, while the input switch is on.
 
 ## Fix
 leak_na, the row's figure, covers the steady off states with plates from 0 V to vdd and reads
-0.32 nA at fast. The -0.3 V case stays printed apart as middle_na so that it is not lost. A
-stack driven by separate gates, which could let the middle dip, must be checked again.
+0.32 nA at fast. The gate stress bench, which drives integrator1 from the modulator's own phase
+generator and doublers at +-0.5 full scale, prints the lowest stack-middle voltage
+(middle_min_mv). It reads +57.3 mV at tt, +79.1 mV at slow, +50.9 mV at fast and 0 C and
++53.8 mV at fast and 70 C, and +49.1 mV at the lowest crossing (ff, 0.65 V, 0 C, wcs passives),
+from `signoff sim` of the gate_stress bench at each corner and from `make crossings`. The
+integrator bench's -46 mV at tt came from its stand-in phases. Since the middle never goes below
+ground, the -0.3 V case was taken out of the switch leakage bench, and the cases with a plate at
+0 V bound the middle's leakage. Own row stack_middle_low holds the lowest voltage at 0 mV or more
+at fast and 0 C. A stack driven by separate gates, which could let the middle dip, must be
+checked again.
