@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: modulator test pytest signoff loop-sweep crossings clean
+.PHONY: modulator test pytest layout signoff loop-sweep crossings plots clean
 
 modulator:
 	signoff sim signoff/bazel.toml modulator --corner tt
@@ -14,10 +14,18 @@ $(PYTHON):
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Drawn blocks, GDS from the klayout.db scripts in layout/
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+LAYOUTS := build/layout/integrator1.gds build/layout/comparator.gds
+build/layout/%.gds: layout/%.py
+	$(KLAYOUT) $<
+
+layout: $(LAYOUTS)
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: pytest signoff
+test: pytest layout signoff
 
 # Loop-weight sweep of the real-number model, recorded in doc/loop_weight.md
 loop-sweep: $(PYTHON)
@@ -34,6 +42,19 @@ crossings:
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 -j 2 --out build/crossings
 	cat build/crossings/spec/table.md
+
+# Datasheet plots in doc/, from the run folders of the last sign-off run
+PLOT_VENV := build/plot-venv
+MODULATOR_RUN := build/signoff/bazel/spec/modulator/tt
+DOUBLER_RUN := build/signoff/bazel/spec/doubler/tt
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python -m pip install --quiet numpy matplotlib klayout
+
+plots: $(PLOT_VENV)/bin/python layout
+	$(PLOT_VENV)/bin/python scripts/plot_modulator.py --modulator $(MODULATOR_RUN) --doubler $(DOUBLER_RUN) --out doc
+	$(PLOT_VENV)/bin/python scripts/plot_layout.py build/layout/integrator1.gds doc/integrator1_layout.png
+	$(PLOT_VENV)/bin/python scripts/plot_layout.py build/layout/comparator.gds doc/comparator_layout.png
 
 clean:
 	rm -rf build

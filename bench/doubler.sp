@@ -68,8 +68,10 @@ xl_dacpnb_1 refp dacpnb refp vdd_clocking sg13_lv_pmos w=0.5u l=0.13u as=0.17p a
 
 * SOLVER
 * abstol at 100 pA, 1e-4 of the edge currents. With the default 1 pA some mismatch samples
-* stopped with "timestep too small" on clk at a latch or doubler edge.
-.option abstol=1e-10
+* stopped with "timestep too small" on clk at a latch or doubler edge. trtol at 25, as in the
+* modulator bench, takes a third less CPU time. Against trtol 7 it read the peak 1.2 mV lower at
+* fast and 0 C and the boosted level 0.002 lower at slow, with start-up and overlap unchanged.
+.option abstol=1e-10 trtol=25
 
 .control
 set num_threads=1

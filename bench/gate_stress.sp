@@ -48,9 +48,16 @@ xwv2p v2p 0 cparasitic c=10f
 xwv2n v2n 0 cparasitic c=10f
 
 * START
-* The integrator outputs have no DC path, so they start at vcm's final value.
-.ic v(v1p)={vdd/4} v(v1n)={vdd/4} v(v2p)={vdd/4} v(v2n)={vdd/4}
-+ v(xint1.xc1p.1)={vdd/4} v(xint1.xc1n.1)={vdd/4} v(xint2.xc2p.1)={vdd/4} v(xint2.xc2n.1)={vdd/4}
+* The integrator outputs have no DC path. Bench switches hold them at vcm's final value until
+* the clock runs at full swing, then open with their gates at -0.3 V. .ic would not do, because
+* C1's inner nodes have other names in the extracted netlist and start at 0 V under uic.
+vstart start 0 {vdd/4}
+vhold hold_src 0 pwl(0 1.2 11.6u 1.2 11.605u -0.3)
+rhold hold_src hold 1k
+xhold1p start hold v1p 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold1n start hold v1n 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold2p start hold v2p 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold2n start hold v2n 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .option abstol=1e-10
 

@@ -174,10 +174,12 @@ xcmp1p v1p 0 cparasitic c=5f
 xcmp1n v1n 0 cparasitic c=5f
 
 * INTEGRATORS
-* The run starts from these values with uic. The stack middles and the integrator outputs have
-* no DC path, so an operating point fails and leaves them wherever leakage puts them.
+* The operating point holds these nodes, which have no DC path, and so also sets the inner
+* nodes of C1 and C2, whose names differ between the schematic and the extracted netlist. uic
+* would leave those inner nodes at zero. ph2 is on at the start, so each stack middle is one
+* node (sap_t with sbp_b, san_t with sbn_b).
 .ic v(v1p)={vdd/4} v(v1n)={vdd/4} v(v2p)={vdd/4} v(v2n)={vdd/4}
-+ v(xint1.xc1p.1)={vdd/4} v(xint1.xc1n.1)={vdd/4} v(xint2.xc2p.1)={vdd/4} v(xint2.xc2n.1)={vdd/4}
++ v(xint1.sap_t)={vdd/4} v(xint1.san_t)={vdd/4}
 xint1 inp inn refp refn vcm ph1_1 ph2_1 dacnp dacnn_1 dacpp_1 dacpn v1p v1n vdd 0 integrator1
 xint2 v1p v1n vcm ph1_2 ph1e_2 ph2_2 v2p v2n 0 integrator2
 
@@ -186,7 +188,7 @@ set num_threads=1
 save v(vdd) v(v1p) v(v1n) v(v2p) v(v2n) v(refp) v(refn)
 + v(xint1.sap_b) v(xint1.sbp_b) v(xint1.san_b) v(xint1.sbn_b)
 + i(vaph1a) i(vaph1b) i(vaph1e) i(vaph2a) i(vaph2b) i(vadacnn) i(vadacpp)
-tran 3.90625n 187.5u uic
+tran 3.90625n 187.5u
 
 * GATE LOAD OF EACH BOOSTED NET
 * Charge over one turn-on edge in cycle 44 over the 2 vdd swing, for each block apart.

@@ -40,16 +40,23 @@ xbitload bitn bit vdd_decimator 0 sg13g2_inv_1
 xclkload clkn clk_logic vdd_decimator 0 sg13g2_inv_1
 
 * START
-* C1 and C2 start at the loop's equilibrium, with common modes 17 and 21 mV above vcm, the middle
-* of where the corners settle, and differential states of +5 and +4 mV, the loop's mean. A common
-* mode started at vcm is still rising after 64 cycles, and an exact tie at the first decision
-* can hold the latch. By the loop equations a start within 50 mV of equilibrium counts within
-* one of the long-run density after 4 cycles, and the doublers reach their level in 2, so 8
-* settling cycles are left out. The cap_cmim inner nodes are set with their nets, because with
-* uic they would otherwise start at 0 V.
-.ic v(xdut.v1p)={vdd/4+0.0195} v(xdut.v1n)={vdd/4+0.0145} v(xdut.v2p)={vdd/4+0.023} v(xdut.v2n)={vdd/4+0.019}
-+ v(xdut.xint1.xc1p.1)={vdd/4+0.0195} v(xdut.xint1.xc1n.1)={vdd/4+0.0145}
-+ v(xdut.xint2.xc2p.1)={vdd/4+0.023} v(xdut.xint2.xc2n.1)={vdd/4+0.019}
+* Bench switches hold C1 and C2 at the loop's equilibrium until the clock starts, then open with
+* their gates at -0.3 V. Common modes 17 and 21 mV above vcm, the middle of where the corners
+* settle, and differential states of +5 and +4 mV, the loop's mean. A common mode started at vcm
+* is still rising after 64 cycles. By the loop equations a start within 50 mV of equilibrium
+* counts within one of the long-run density after 4 cycles, and the doublers reach their level
+* in 2, so 8 settling cycles are left out. Switches rather than .ic set the state, because C1's
+* inner nodes have other names in the extracted netlist and would start at 0 V under uic.
+vstart1p start1p 0 {vdd/4+0.0195}
+vstart1n start1n 0 {vdd/4+0.0145}
+vstart2p start2p 0 {vdd/4+0.023}
+vstart2n start2n 0 {vdd/4+0.019}
+vhold hold_src 0 pwl(0 1.2 9.9u 1.2 9.905u -0.3)
+rhold hold_src hold 1k
+xhold1p start1p hold xdut.v1p 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold1n start1n hold xdut.v1n 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold2p start2p hold xdut.v2p 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold2n start2n hold xdut.v2n 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SOLVER
 * trtol at 25 instead of 7 lets the edges take larger steps while reltol still sets Newton's

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the piecewise-linear sources of the integrator and doubler testbenches."""
+"""Writes the piecewise-linear sources of the integrator, integrator1, doubler and gate stress testbenches."""
 
 import argparse
 import os
@@ -122,8 +122,8 @@ def gate_stress_sources():
 
 
 def check():
-    decks = {"integrator.sp": integrator_sources(), "doubler.sp": doubler_sources(),
-             "gate_stress.sp": gate_stress_sources()}
+    decks = {"integrator.sp": integrator_sources(), "integrator1.sp": integrator_sources(),
+             "doubler.sp": doubler_sources(), "gate_stress.sp": gate_stress_sources()}
     missing = []
     for deck, text in decks.items():
         with open(os.path.join(HERE, deck)) as handle:

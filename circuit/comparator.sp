@@ -7,17 +7,22 @@ xmckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 
 * PREAMPLIFIER TAILS
 * Each pair has its own tail, scaled with its pair, so that the weight a is a width ratio.
-xmtail2 tail2 clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=5 as=0.88p ad=0.88p ps=7.0u pd=7.0u   $ switch, small drop next to the input pair
-xmtail1 tail1 clkb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ one finger of tail2, weight a = 0.2
+* Both tails are drawn in fingers of 0.4 um with a source strip at each end, so that tail2, at
+* the axis of the layout, is its own mirror image.
+xmtail2 tail2 clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=10 as=0.88p ad=0.76p ps=8.4u pd=5.8u   $ switch, small drop next to the input pair
+xmtail1 tail1 clkb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=2 as=0.272p ad=0.152p ps=2.16u pd=1.16u   $ two fingers of tail2's ten, weight a = 0.2
 
 * INPUT PAIRS
-* Pair 2 is five fingers of pair 1's device, so a = 0.2 follows the finger count at every
-* corner. Both run near weak inversion at vdd/4, where the weight also follows the difference
-* of the two integrators' common modes, a factor of 2 for 30 mV at slow.
-xmin2p ap in2p tail2 vdd sg13_lv_pmos w=4u l=0.5u ng=5 as=0.88p ad=0.88p ps=7.0u pd=7.0u   $ offset, area 2 um2
-xmin2n an in2n tail2 vdd sg13_lv_pmos w=4u l=0.5u ng=5 as=0.88p ad=0.88p ps=7.0u pd=7.0u   $ matched to xmin2p
-xmin1p ap in1p tail1 vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ one finger of pair 2, weight a = 0.2
-xmin1n an in1n tail1 vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ matched to xmin1p
+* Pair 2 is ten fingers of 0.4 um a device and pair 1 two, so a = 0.2 follows the finger count at
+* every corner. The 0.8 um fingers of the first cut became two of 0.4 um, because an odd finger
+* count has no common centroid. Each finger is a device of its own in the layout, so the areas
+* are those of ten or two single-finger devices. Both pairs run near weak inversion at vdd/4,
+* where the weight also follows the difference of the two integrators' common modes, a factor of
+* 2 for 30 mV at slow.
+xmin2p ap in2p tail2 vdd sg13_lv_pmos w=4u l=0.5u ng=10 as=1.36p ad=1.36p ps=14.8u pd=14.8u   $ offset, area 2 um2
+xmin2n an in2n tail2 vdd sg13_lv_pmos w=4u l=0.5u ng=10 as=1.36p ad=1.36p ps=14.8u pd=14.8u   $ matched to xmin2p
+xmin1p ap in1p tail1 vdd sg13_lv_pmos w=0.8u l=0.5u ng=2 as=0.272p ad=0.272p ps=2.96u pd=2.96u   $ two fingers of pair 2's ten, weight a = 0.2
+xmin1n an in1n tail1 vdd sg13_lv_pmos w=0.8u l=0.5u ng=2 as=0.272p ad=0.272p ps=2.96u pd=2.96u   $ matched to xmin1p
 
 * PREAMPLIFIER RESET
 xmrstap ap clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ clears ap within the reset phase
@@ -72,11 +77,5 @@ xmvap valid vs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmvbp valid vr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ drives the valid load
 xmvan valid vs va1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ series pair, fast valid fall
 xmvbn va1 vr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ series pair, fast valid fall
-
-* WIRE LOADS
-xcwap ap vss cparasitic c=2f
-xcwan an vss cparasitic c=2f
-xcwsetb setb vss cparasitic c=1f
-xcwresetb resetb vss cparasitic c=1f
 
 .ends comparator

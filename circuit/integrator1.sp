@@ -11,15 +11,7 @@
 * its 10% substrate parasitic sits on driven or stack-middle nodes and never on C1.
 xcsap sap_t sap_b cap_cmim w=14.14u l=14.14u
 xcsbp sbp_t sbp_b cap_cmim w=14.14u l=14.14u
-xc1p outp vss cap_cmim w=56.56u l=56.56u            ; 16 units, 4.8 pF, p1 = 0.970
-
-* P SIDE PLATE PARASITICS
-* Lower plate to substrate taken as 10% of the MIM, top plate routing as 2 fF.
-xpsap_b sap_b vss cparasitic c=30f
-xpsbp_b sbp_b vss cparasitic c=30f
-xpsap_t sap_t vss cparasitic c=2f
-xpsbp_t sbp_t vss cparasitic c=2f
-xpoutp outp vss cparasitic c=5f                    ; C1 top plate and stack wiring
+xc1p outp vss cap_cmim w=14.14u l=14.14u m=16       ; 16 units, 4.8 pF, p1 = 0.970
 
 * P SIDE INPUT SWITCHES
 * W = 0.6 um: about 250 kOhm at slow with the input at 0.41 V, so the DAC time constant stays
@@ -46,14 +38,7 @@ xmsop sbp_t ph2 outp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 * N SIDE CAPACITORS
 xcsan san_t san_b cap_cmim w=14.14u l=14.14u
 xcsbn sbn_t sbn_b cap_cmim w=14.14u l=14.14u
-xc1n outn vss cap_cmim w=56.56u l=56.56u
-
-* N SIDE PLATE PARASITICS
-xpsan_b san_b vss cparasitic c=30f
-xpsbn_b sbn_b vss cparasitic c=30f
-xpsan_t san_t vss cparasitic c=2f
-xpsbn_t sbn_t vss cparasitic c=2f
-xpoutn outn vss cparasitic c=5f
+xc1n outn vss cap_cmim w=14.14u l=14.14u m=16
 
 * N SIDE INPUT SWITCHES
 xminan san_t ph1 inn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

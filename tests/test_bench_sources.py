@@ -31,10 +31,10 @@ def test_clock_follows_the_ramp():
 
 
 def test_altered_deck_is_caught(tmp_path, monkeypatch):
-    for deck in ("integrator.sp", "doubler.sp", "gate_stress.sp"):
+    for deck in ("integrator.sp", "integrator1.sp", "doubler.sp", "gate_stress.sp"):
         with open(os.path.join(HERE, "..", "bench", deck)) as handle:
             text = handle.read()
         (tmp_path / deck).write_text(text.replace("845.00n", "846.00n").replace("12023.7500n", "12024.7500n")
                                       .replace("58598.7500n", "58599.7500n"))
     monkeypatch.setattr(sources, "HERE", str(tmp_path))
-    assert len(sources.check()) >= 3
+    assert len(sources.check()) >= 4
