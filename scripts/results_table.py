@@ -15,7 +15,9 @@ class DataError(Exception):
 
 
 def read_rows(config):
-    """Row name to (min, max, unit) from a configuration and every file it includes."""
+    """Row name to (min, max, unit, source) from a configuration and every file it includes.
+
+    The source is "spec" for a row of a locked limits file and "own" for the project's rows."""
     rows = {}
     pending = [config]
     while pending:
@@ -29,8 +31,9 @@ def read_rows(config):
                 raise DataError(f"{path}: {error}")
         include = data.get("include", [])
         pending.extend([include] if isinstance(include, str) else include)
+        source = "spec" if path.endswith(".limits.toml") else "own"
         for spec in data.get("spec", []):
-            rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""))
+            rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), source)
     return rows
 
 
@@ -88,9 +91,9 @@ def table(rows, values):
             raise DataError(f"values for {row}, which no configuration defines")
         found.setdefault(row, {}).setdefault(corner, []).append(value)
 
-    lines = ["| row | limit | tt | slow | fast | other | margin |", "|---|---|---|---|---|---|---|"]
-    for row in sorted(found):
-        low, high, unit = rows[row]
+    lines = ["| row | from | limit | tt | slow | fast | other | margin |", "|---|---|---|---|---|---|---|---|"]
+    for row in sorted(found, key=lambda name: (rows[name][3] != "spec", name)):
+        low, high, unit, source = rows[row]
         cells = []
         for corner in CORNERS:
             figures = found[row].get(corner)
@@ -100,7 +103,7 @@ def table(rows, values):
         every = [value for figures in found[row].values() for value in figures]
         least = worst(every, low, high)
         cells.append(f"{margin(least, low, high):.4g}{' ' + unit if unit else ''}")
-        lines.append(f"| {row} | {limit_text(low, high, unit)} | " + " | ".join(cells) + " |")
+        lines.append(f"| {row} | {source} | {limit_text(low, high, unit)} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

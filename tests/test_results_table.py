@@ -24,15 +24,20 @@ def rows(result):
 
 def test_known_table():
     table = rows(run(VALUES))
-    assert table["delay"] == ["at most 5 ns", "1", "3", "2", "", "2 ns"]
-    assert table["level"] == ["at least 1.7", "1.9", "1.8", "1.75", "", "0.05"]
-    assert table["weight"][1:4] == ["0.2", "0.16", "0.24"]
-    assert table["offset"] == ["at most 8 mV", "", "2.5", "", "", "5.5 mV"]
+    assert table["delay"] == ["spec", "at most 5 ns", "1", "3", "2", "", "2 ns"]
+    assert table["level"] == ["spec", "at least 1.7", "1.9", "1.8", "1.75", "", "0.05"]
+    assert table["weight"][2:5] == ["0.2", "0.16", "0.24"]
+    assert table["offset"] == ["own", "at most 8 mV", "", "2.5", "", "", "5.5 mV"]
+
+
+def test_specification_rows_come_first():
+    names = list(rows(run(VALUES)))
+    assert names.index("offset") > max(names.index(name) for name in ("delay", "level", "weight"))
 
 
 def test_weight_margin_is_to_the_nearer_limit():
     # 0.16 sits 0.01 above its minimum and 0.24 sits 0.01 under its maximum
-    assert float(rows(run(VALUES))["weight"][5]) == 0.01
+    assert float(rows(run(VALUES))["weight"][6]) == 0.01
 
 
 def write(tmp_path, lines):
@@ -44,14 +49,14 @@ def write(tmp_path, lines):
 def test_worst_in_both_orders(tmp_path):
     first = rows(run(write(tmp_path, ["delay,slow,4.0,ns,s", "delay,slow,1.0,ns,s"])))
     second = rows(run(write(tmp_path, ["delay,slow,1.0,ns,s", "delay,slow,4.0,ns,s"])))
-    assert first["delay"][2] == second["delay"][2] == "4"
+    assert first["delay"][3] == second["delay"][3] == "4"
     low_first = rows(run(write(tmp_path, ["level,fast,1.71,,s", "level,fast,2.0,,s"])))
     low_second = rows(run(write(tmp_path, ["level,fast,2.0,,s", "level,fast,1.71,,s"])))
-    assert low_first["level"][3] == low_second["level"][3] == "1.71"
+    assert low_first["level"][4] == low_second["level"][4] == "1.71"
 
 
 def test_a_value_outside_gives_a_negative_margin(tmp_path):
-    assert rows(run(write(tmp_path, ["delay,tt,6.5,ns,s"])))["delay"][5] == "-1.5 ns"
+    assert rows(run(write(tmp_path, ["delay,tt,6.5,ns,s"])))["delay"][6] == "-1.5 ns"
 
 
 def test_missing_files_fail(tmp_path):

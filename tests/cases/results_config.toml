@@ -1,4 +1,4 @@
-include = "tests/cases/results_limits.toml"
+include = "tests/cases/results.limits.toml"
 
 [[spec]]
 name = "offset"
