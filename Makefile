@@ -53,8 +53,8 @@ $(PLOT_VENV)/bin/python:
 
 plots: $(PLOT_VENV)/bin/python layout
 	$(PLOT_VENV)/bin/python scripts/plot_modulator.py --modulator $(MODULATOR_RUN) --doubler $(DOUBLER_RUN) --out doc
-	$(PLOT_VENV)/bin/python scripts/plot_layout.py build/layout/integrator1.gds doc/integrator1_layout.png
-	$(PLOT_VENV)/bin/python scripts/plot_layout.py build/layout/comparator.gds doc/comparator_layout.png
+	$(PLOT_VENV)/bin/python scripts/plot_layout.py build/layout/integrator1.gds doc/integrator1_layout.png --width 480
+	$(PLOT_VENV)/bin/python scripts/plot_layout.py build/layout/comparator.gds doc/comparator_layout.png --width 320
 
 clean:
 	rm -rf build

@@ -70,8 +70,11 @@ First review
      - risks a false pass
      - separate measures for each polarity outside may_fail, sentinels, wrong decisions from
        the SR latch state at the end of phase 1
-     - comparator_mismatch bench; planted fault ``comparator_input_offset`` must fail
-       ``comparator_mismatch_errors``
+     - comparator_mismatch bench. The planted fault ``comparator_input_offset`` failed
+       ``comparator_mismatch_errors`` while the comparator was simulated from its schematic.
+       Since the comparator is drawn, the benches run its extracted netlist and the same
+       schematic slip is caught by LVS instead, so no planted fault reaches the mismatch bench
+       now (``fault_comparator_mismatch`` in ``signoff/pending``).
    * - 8
      - The doubler bench passes a dead doubler: counting to its own settled level, with q static,
        or with a looped measure.
@@ -148,3 +151,102 @@ Second review
      - overdrive, offset and noise are defined at the summing input. The benches drive
        in2p/in2n only, with in1p and in1n both at vcm. The model must use the same definition.
      - comparator and comparator_mismatch benches
+
+Review of the first cut
+-----------------------
+
+The first cut converted at every corner on the schematic. Reading it against its own benches
+found three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - With a = 1 the loop filter's zero sits at p2 - (1 - p2)/a = 0.90, next to the second
+       pole, so the loop acts as a first-order one. On the loop equations the density stays
+       at 0.5 for DC inputs of +0.1% to +0.4% of full scale, and the -6 dBFS tone with 3 mV of
+       offset and 1 mV of noise gives about 65 dB.
+     - loses small sensor signals, degrades SNDR
+     - a = 0.2 from the sweep of the real-number model (Loop weight, Choice), set by finger
+       count in the comparator: the v2 pair has five fingers of the v1 pair's device
+     - ``make loop-sweep``; own rows ``comparator_weight``, ``comparator_weight_full``,
+       ``comparator_weight_cm_up`` and ``comparator_weight_cm_down``
+   * - 2
+     - The modulator instantiated all seven doublers at the default 14 um pump, while the
+       doubler and switch leakage benches used 14 to 18 um, so the doubler rows were met by a
+       circuit that the modulator did not contain.
+     - risks a false pass
+     - one pump size for each doubler, set once in ``circuit/modulator.sp``, in a ``clocking``
+       subcircuit that the doubler bench instantiates as it stands. The switch leakage bench
+       takes the same parameters.
+     - doubler bench (``doubler_boost``, ``doubler_peak``, ``doubler_startup``,
+       ``doubler_level``, ``dac_overlap``); ``switch_leakage``
+   * - 3
+     - The modulator bench took 29 to 38 CPU minutes a corner, 47 to 55 under load, and CI
+       needed 141 CPU minutes. The agreement bench will run the transistors again at every
+       corner.
+     - blocks the CI budget
+     - equilibrium start, 8 settling cycles instead of 64, trtol 25. The aim of 10 CPU minutes
+       a corner is not reached (Modulator bench run time and solver failures, Fix).
+     - the modulator bench prints ``cpu_s_per_cycle``; README run-time table;
+       ``modulator_run_time`` in ``signoff/pending``
+
+Review of the loop-weight change
+--------------------------------
+
+A reading of the revised plan, with the loop equations worked in a short script, gave five
+findings, numbered on from the second review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - With separate tails in weak inversion at slow, a halves for every 21 mV between the
+       integrators' common modes. At a = 0.1 a 16 mV split reaches 56 dB. v1 swings 50 to
+       95 mV, past the weak pair's linear range.
+     - risks sndr and the ripple row
+     - a = 0.2 (56 dB held down to a = 0.06); the common modes within 15 mV of each other; the
+       weight measured at that split and at full v1 swing
+     - own rows ``common_mode_split`` (modulator bench, every corner) and the four comparator
+       weight rows. The characteriser is not built yet (``model`` in ``signoff/pending``).
+   * - 13
+     - At a = 0.1 the model and a slightly different loop differ by up to two counts in 256,
+       and at 128 counted cycles 15% of draws exceed the agreement limit.
+     - risks agreement
+     - a = 0.2, where 99.9% of 256-cycle windows lie within one count; 256 counted cycles kept
+     - ``make loop-sweep``; the modulator bench counts 256 cycles. The agreement bench is not
+       built yet (``bazel:spec:agreement`` in ``signoff/pending``).
+   * - 14
+     - The modulator run took 29 to 38 CPU minutes, and CI would run it six times with the
+       agreement bench.
+     - blocks the CI budget
+     - as case 3 of the review of the first cut
+     - as case 3 of the review of the first cut
+   * - 15
+     - A stack middle node released alone starts phase 2 at vcm + vin - refp, -0.33 V at
+       0.65 V with -0.5 full scale, which would put 1.65 V across a boosted gate, and no row
+       saw the gate-to-terminal voltage of a boosted device.
+     - degrades margin (oxide)
+     - the three stack switches close together, which keeps the node near (vcm + v1)/2
+     - gate stress bench at +-0.5 full scale, 0.65 V, fast, 0 C: own rows ``gate_stress``
+       (1.32 V at most) and ``stack_middle_low`` (0 mV at least)
+   * - 16
+     - The DC gain from input to summing node falls from 7.1 at a = 1 to 3.9 at a = 0.1, so
+       the loop feels comparator offset and noise about twice as much.
+     - degrades margin
+     - summing-input offset sigma budgeted at 8 mV; noise estimated from .noise
+     - own rows ``comparator_offset_budget`` (30 samples at slow) and ``comparator_noise``
+       (every corner). The model's SNDR at three times the noise estimate is not built yet
+       (``model`` in ``signoff/pending``).

@@ -88,6 +88,12 @@ seconds a cycle, 30.0 CPU minutes for the 264 cycles. That run was `signoff sim
 signoff/bazel.toml modulator --corner tt -j 1` on the deck committed with this paragraph, with
 the machine otherwise idle apart from two block benches.
 
+With integrator1 and the comparator extracted, the iterations a cycle stay where they were
+(1,848 at tt, 2,266 at slow, 1,763 at fast), but each costs more: 8.41, 12.15 and 9.61 CPU
+seconds a cycle, 37, 53 and 42 CPU minutes a run (`signoff sim signoff/bazel.toml modulator
+--corner C -j 1`, two runs sharing the machine). The extracted comparator has a device for
+every finger, and C1 is 16 capacitors, each with the 55 mOhm of the kit's cap_cmim.
+
 ## The 10-minute aim
 The aim is 10 CPU minutes a corner, 2.3 CPU seconds a cycle. It is not reached, and stays open
 in `signoff/pending` as `modulator_run_time`. Three approaches were tried:
