@@ -147,10 +147,11 @@ end
 let gate_pmos_v = v(grefp)[last]
 
 * HELD REFP GATE
-* Lowest level of the held gate in the fifth and in the last cycle, against vdd.
+* Lowest level of the held gate in the fifth and in the last cycle, against vdd. A measure that
+* finds nothing leaves 0 V, which fails the row.
 let supply = v(vdd)[last]
-let held_fifth_v = 1
-let held_last_v = 1
+let held_fifth_v = 0
+let held_last_v = 0
 meas tran held_fifth_v min v(grefp) from=15.625u to=19.53125u
 meas tran held_last_v min v(grefp) from=152.34375u to=156.25u
 let held_ratio = held_last_v/supply
