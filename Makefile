@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 
 .PHONY: modulator test pytest layout signoff loop-sweep crossings plots clean
 
-modulator:
+modulator: layout
 	signoff sim signoff/bazel.toml modulator --corner tt
 
 $(PYTHON):
@@ -38,7 +38,7 @@ loop-sweep: $(PYTHON)
 # doc/crossings.md
 CROSSING_CORNERS := slow,fast_hot_low,slow_bcs,fast_wcs
 CROSSING_BENCHES := integrator comparator comparator_weight comparator_noise doubler level_shifter switch_leakage gate_stress
-crossings:
+crossings: layout
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 -j 2 --out build/crossings
 	cat build/crossings/spec/table.md
