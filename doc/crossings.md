@@ -19,7 +19,9 @@ corner, so 0.55 V with 1.32 V logic and 0.65 V with 1.08 V are in CI as well (sl
 The table is the one that `make crossings` printed (`signoff sim` of the integrator, comparator,
 comparator_weight, comparator_noise, doubler, level_shifter, switch_leakage and gate_stress
 benches on signoff/crossings/crossings.toml, without mismatch samples). It ran on the tree of
-the commit that adds this note and took 41 CPU minutes.
+the commit that adds this note and took 41 CPU minutes. integrator1 and the comparator were then
+simulated from their schematics. They have been drawn since, and the crossings have not been run
+again with their extracted netlists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
