@@ -227,6 +227,10 @@ print cg_ph1_int1_ff cg_ph1_int2_ff cg_ph1e_int2_ff cg_ph2_int1_ff cg_ph2_int2_f
 * T/1000 steps, so every sample below falls on a grid point. linearize opens a new plot.
 linearize v(vdd) v(v1p) v(v1n) v(v2p) v(v2n) v(refp) v(refn) v(xint1.sap_b) v(xint1.sbp_b) v(xint1.san_b) v(xint1.sbn_b)
 let vs = v(vdd)[0]
+let start_error = abs(v(v1p)[0] - vs/4)
+if abs(v(v1n)[0] - vs/4) gt start_error
+  let start_error = abs(v(v1n)[0] - vs/4)
+end
 let v1d = v(v1p) - v(v1n)
 let v2d = v(v2p) - v(v2n)
 
@@ -364,7 +368,18 @@ if dead2 eq 1
   let cm2_final_mv = 1e4
 end
 
-print p1 stack_gain input_gain cs2_kick cm1_mv cm2_mv cm1_final_mv cm2_final_mv refp_plate_error_mv refn_plate_error_mv
+* START CHECK
+* The operating point must have held v1 at vdd/4. ngspice's transient fallback does not, and a
+* start more than 1 mV away voids every figure.
+if start_error gt 1e-3
+  let p1 = 0
+  let stack_gain = 0
+  let input_gain = 0
+  let refp_plate_error_mv = 1e3
+  let refn_plate_error_mv = 1e3
+end
+
+print start_error p1 stack_gain input_gain cs2_kick cm1_mv cm2_mv cm1_final_mv cm2_final_mv refp_plate_error_mv refn_plate_error_mv
 .endc
 
 .end

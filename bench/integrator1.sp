@@ -185,6 +185,10 @@ tran 3.90625n 97.65625u
 * T/1000 steps, so every sample below falls on a grid point. linearize opens a new plot.
 linearize v(vdd) v(v1p) v(v1n) v(v2p) v(v2n)
 let vs = v(vdd)[0]
+let start_error = abs(v(v1p)[0] - vs/4)
+if abs(v(v1n)[0] - vs/4) gt start_error
+  let start_error = abs(v(v1n)[0] - vs/4)
+end
 let v1d = v(v1p) - v(v1n)
 let v2d = v(v2p) - v(v2n)
 
@@ -250,7 +254,17 @@ end
 * Fraction of (v1 - v2) lost by v1 when Cs2 connects, from the last held cycles.
 let cs2_kick = ((a[5] - b[5])/(a[5] - w2[5]) + (a[11] - b[11])/(a[11] - w2[11]))/2
 
-print p1 stack_gain input_gain gain_ratio cs2_kick
+* START CHECK
+* The operating point must have held v1 at vdd/4. ngspice's transient fallback does not, and a
+* start more than 1 mV away voids every figure.
+if start_error gt 1e-3
+  let p1 = 0
+  let stack_gain = 0
+  let input_gain = 0
+  let gain_ratio = 0
+end
+
+print start_error p1 stack_gain input_gain gain_ratio cs2_kick
 .endc
 
 .end

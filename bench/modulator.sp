@@ -41,8 +41,8 @@ xclkload clkn clk_logic vdd_decimator 0 sg13g2_inv_1
 
 * START
 * Bench switches hold C1 and C2 at the loop's equilibrium until the clock starts, then open with
-* their gates at -0.3 V. Common modes 17 and 21 mV above vcm, the middle of where the corners
-* settle, and differential states of +5 and +4 mV, the loop's mean. A common mode started at vcm
+* their gates at -0.3 V. Common modes 17 and 21 mV above vcm, within 8 mV of where the corners
+* settle with integrator1 drawn, and differential states of +5 and +4 mV, the loop's mean. A common mode started at vcm
 * is still rising after 64 cycles. By the loop equations a start within 50 mV of equilibrium
 * counts within one of the long-run density after 4 cycles, and the doublers reach their level
 * in 2, so 8 settling cycles are left out. Switches rather than .ic set the state, because C1's

@@ -11,7 +11,9 @@
 * its 10% substrate parasitic sits on driven or stack-middle nodes and never on C1.
 xcsap sap_t sap_b cap_cmim w=14.14u l=14.14u
 xcsbp sbp_t sbp_b cap_cmim w=14.14u l=14.14u
-xc1p outp vss cap_cmim w=14.14u l=14.14u m=16       ; 16 units, 4.8 pF, p1 = 0.970
+* C1 is 16 units, one instance with m=16, so the schematic draws one mismatch for all of them
+* where the drawn array has 16. The benches simulate the extracted units.
+xc1p outp vss cap_cmim w=14.14u l=14.14u m=16       ; 4.8 pF, p1 = 0.965 extracted
 
 * P SIDE INPUT SWITCHES
 * W = 0.6 um: about 250 kOhm at slow with the input at 0.41 V, so the DAC time constant stays

@@ -79,7 +79,7 @@ The other blocks are not drawn yet.
 
 On the extracted integrator1 the stacking gain is 1.68 to 1.73 for the reference and 1.84 to
 1.87 for the input instead of 2, and p1 is 0.964 to 0.965, over tt, slow and fast (integrator1
-bench in `signoff run signoff/integrator1.toml`). The node between the two stacked capacitors
+bench of `signoff/integrator1.toml` in the CI run of commit 7731099). The node between the two stacked capacitors
 carries the lower plate of one Cs, and the Cs top plate that joins the output carries about
 16 fF of wiring, both of which share in phase 2. The model has to carry both gains.
 

@@ -21,9 +21,12 @@ pumps, does not reach.
 ## Fix
 - The modulator and gate stress benches hold the four integrator outputs at their start values
   through bench NMOS switches (1 um by 0.13 um, gate at 1.2 V through 1 kOhm) until the clock
-  runs, and then open them with the gate at -0.3 V. The run stays under `uic`. In a 24-cycle run
-  at tt the outputs sat within 0.3 mV of their set values before the release and moved by 0.2
-  and 0.8 mV at it.
+  runs, and then open them with the gate at -0.3 V. The run stays under `uic`. In a 24-cycle copy
+  of the modulator bench at tt (`signoff sim`, blocks from their schematics) the outputs sat
+  within 0.3 mV of their set values before the release and moved by 0.2 and 0.8 mV at it.
 - The integrator and integrator1 benches, which have stand-in phases and no doublers, reach an
   operating point with `.ic` on the outputs and on the stack middles (xint1.sap_t and
   xint1.san_t), so they run without `uic`.
+  Both benches print start_error, the distance of v1 from vdd/4 at the start, and void their
+  figures when it exceeds 1 mV, since a transient fallback of the operating point would not
+  hold the `.ic`.
