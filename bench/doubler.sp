@@ -36,35 +36,19 @@ xdut clk q qb valid clkc ph1b ph1eb ph2b dacnpb dacnnb dacppb dacpnb vdd_clockin
 xwclkc clkc 0 cparasitic c=5f
 
 * SWITCH GATE LOADS
-* The switches of integrator1 and integrator2 at their sizes, sources and drains at the levels
-* they hold. integrator1 input switches sit at the input common mode, the rest at vcm.
-xl_ph1b_0 input_cm ph1b input_cm 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xl_ph1b_1 input_cm ph1b input_cm 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xl_ph1b_2 input_cm ph1b input_cm 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xl_ph1b_3 input_cm ph1b input_cm 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* integrator1 itself, as drawn, since its wiring nearly doubles the load on ph1b and ph2b (the
+* integrator bench's gate-load figures). Its inputs sit at the input common mode and its
+* references at refp and 0 V. The switches of integrator2 at their sizes, sources and drains at
+* vcm.
+xint1 input_cm input_cm refp 0 vcm ph1b ph2b dacnpb dacnnb dacppb dacpnb int1p int1n vdd_clocking 0 integrator1
 xl_ph1b_i2_0 vcm ph1b vcm 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl_ph1b_i2_1 vcm ph1b vcm 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl_ph1eb_0 vcm ph1eb vcm 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl_ph1eb_1 vcm ph1eb vcm 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl_ph2b_0 vcm ph2b vcm 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl_ph2b_1 vcm ph2b vcm 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl_ph2b_2 vcm ph2b vcm 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl_ph2b_3 vcm ph2b vcm 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl_ph2b_4 vcm ph2b vcm 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl_ph2b_5 vcm ph2b vcm 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl_ph2b_i2_0 vcm ph2b vcm 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl_ph2b_i2_1 vcm ph2b vcm 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl_ph2b_i2_2 vcm ph2b vcm 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl_ph2b_i2_3 vcm ph2b vcm 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* refn switches at 0 V, refp switches at refp with their n-well at vdd
-xl_dacnpb_0 0 dacnpb 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl_dacnpb_1 0 dacnpb 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl_dacnnb_0 0 dacnnb 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl_dacnnb_1 0 dacnnb 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl_dacppb_0 refp dacppb refp vdd_clocking sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl_dacppb_1 refp dacppb refp vdd_clocking sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl_dacpnb_0 refp dacpnb refp vdd_clocking sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl_dacpnb_1 refp dacpnb refp vdd_clocking sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SOLVER
 * abstol at 100 pA, 1e-4 of the edge currents. With the default 1 pA some mismatch samples

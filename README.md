@@ -81,6 +81,15 @@ own. Rows that run at one corner name the reason in the configuration.
 | refp_plate_error | own | at most 0.5 mV |  | 0.002556 |  |  | 0.4974 mV |
 | stack_middle_low | own | at least 0 mV |  |  | 51.46 |  | 51.46 mV |
 
+After that run the doubler bench was changed to load the phase generator with integrator1
+itself, as drawn, in place of its switches' gates, because the drawn integrator1's wiring
+nearly doubles the load on ph1b and ph2b (20.7 and 23.7 fF against 3.2 and 4.7 fF, integrator
+bench at slow). The modulator always had that load. `signoff sim signoff/bazel.toml doubler` on
+the changed bench (tt and fast without samples, slow with 30) gives doubler_level 1.788, 1.804
+and 1.718 at tt, slow and fast (margin 0.018, at ph1b), doubler_boost 1.795 worst of 30 at
+slow, doubler_peak 1.290 V at fast and 0 C, start-up 2 cycles and no DAC overlap. CI has not
+been run on the changed bench.
+
 Not measured yet: sndr, sndr_stretch and agreement (the model and the agreement bench), and the
 decimator and flow rows. They fail as listed in `signoff/pending`.
 

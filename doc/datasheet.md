@@ -45,7 +45,8 @@ Figures from the CI run of commit 7731099 (`.ci/run` in a clean clone), as in th
 | comparator offset sigma at the summing input | slow, 30 samples | 2.1 mV | 10 mV |
 | comparator noise at the summing input (estimate from .noise) | tt, slow, fast | 0.35 mV worst | 1 mV |
 | comparator weight a | tt, slow, fast | 0.178, 0.188, 0.160 | 0.15 to 0.25 |
-| boosted gate at the end of its phase, over vdd | slow, 30 samples | 1.835 worst | 1.7 |
+| boosted gate at the end of its phase, over vdd | slow, 30 samples | 1.795 worst (doubler bench loaded by the drawn integrator1, `signoff sim` after the CI run) | 1.7 |
+| boosted gate at the end of its phase, over vdd | fast | 1.718 (same run) | 1.7 |
 | boosted gate peak | fast, 0 C | 1.288 V | 1.32 V |
 | worst gate-to-terminal voltage at +-0.5 full scale | fast, 0 C | 1.319 V | 1.32 V |
 | doubler start-up after a 10 us supply ramp | every corner | 2 cycles | 8 cycles |
