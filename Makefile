@@ -53,6 +53,7 @@ $(PLOT_VENV)/bin/python:
 
 plots: $(PLOT_VENV)/bin/python layout
 	$(PLOT_VENV)/bin/python scripts/plot_modulator.py --modulator $(MODULATOR_RUN) --doubler $(DOUBLER_RUN) --out doc
+	$(PLOT_VENV)/bin/python scripts/plot_model.py --run build/signoff/bazel/spec --out doc
 	$(PLOT_VENV)/bin/python scripts/plot_layout.py build/layout/integrator1.gds doc/integrator1_layout.png --width 480
 	$(PLOT_VENV)/bin/python scripts/plot_layout.py build/layout/comparator.gds doc/comparator_layout.png --width 320
 

@@ -11,11 +11,14 @@ rclock clksrc clk 1k
 
 * INPUTS
 * Both integrators sit about 20 mV above vcm in the modulator. The search alters these sources,
-* and the operating point of each step charges the capacitors through 1 MOhm.
-vin2p src2p 0 {vdd/4+0.02}
-vin2n src2n 0 {vdd/4+0.02}
-vin1p src1p 0 {vdd/4+0.02}
-vin1n src1n 0 {vdd/4+0.02}
+* and the operating point of each step charges the capacitors through 1 MOhm. The model's
+* characteriser sets cm1 and cm2 to the integrators' own common modes and runs the first four
+* cases alone.
+.param cm1 = 0.02 cm2 = 0.02 cases = 8
+vin2p src2p 0 {vdd/4+cm2}
+vin2n src2n 0 {vdd/4+cm2}
+vin1p src1p 0 {vdd/4+cm1}
+vin1n src1n 0 {vdd/4+cm1}
 rin2p src2p in2p 1meg
 rin2n src2n in2n 1meg
 rin1p src1p in1p 1meg
@@ -51,14 +54,16 @@ xcwvalid valid vss cparasitic c=5f
 .ic v(q)=0 v(qb)={vdd}
 .option abstol=1e-10
 .csparam vsupply = {vdd}
+.csparam base1 = {vdd/4+cm1}
+.csparam base2 = {vdd/4+cm2}
+.csparam case_count = {cases}
 
 .control
 set num_threads=1
-let quarter = vsupply/4
 
 * CASES
-* v1 differential and v1 common mode against v2's, both 20 mV above vcm. A trip is the v2
-* differential at which the decision turns, so a = (trip(-x) - trip(+x)) / 2x.
+* v1 differential and v1 common mode against v2's. A trip is the v2 differential at which the
+* decision turns, so a = (trip(-x) - trip(+x)) / 2x.
 setplot const
 let threshold = vsupply/2
 let v1_diff = 0*vector(8)
@@ -76,16 +81,15 @@ let v1_shift[5] = 0.015
 let v1_shift[6] = -0.015
 let v1_shift[7] = -0.015
 let trip = 0*vector(8)
-let base = quarter + 0.02
 
 * TRIP SEARCH
 * Bisection between -100 and +100 mV, 12 steps to 0.05 mV. A trip at either end of the range
 * marks the case as failed.
 let case = 0
-while case < 8
+while case < case_count
   let low = -0.1
   let high = 0.1
-  let cm1 = base + v1_shift[case]
+  let cm1 = base1 + v1_shift[case]
   let in1p_level = cm1 + v1_diff[case]/2
   let in1n_level = cm1 - v1_diff[case]/2
   alter vin1p dc = in1p_level
@@ -93,8 +97,8 @@ while case < 8
   let step = 0
   while step < 12
     let middle = (low + high)/2
-    let in2p_level = base + middle/2
-    let in2n_level = base - middle/2
+    let in2p_level = base2 + middle/2
+    let in2n_level = base2 - middle/2
     alter vin2p dc = in2p_level
     alter vin2n dc = in2n_level
     destroy all
@@ -123,7 +127,7 @@ let weight_cm_down = (trip[7] - trip[6])/0.04
 let offset_mv = -1e3*(trip[0] + trip[1])/2
 let failed = 0
 let case = 0
-while case < 8
+while case < case_count
   if trip[case] > 0.5
     let failed = 1
   end
@@ -138,7 +142,10 @@ if failed > 0
 end
 let trip_mv = 1e3*trip
 print trip_mv
-print weight weight_full weight_cm_up weight_cm_down offset_mv
+print weight weight_full offset_mv
+if case_count gt 7
+  print weight_cm_up weight_cm_down
+end
 .endc
 
 .end

@@ -294,6 +294,25 @@ if dead1 eq 1
   let input_gain = -1
 end
 
+* P2 FROM THE SECOND INTEGRATOR
+* Phase 2 maps v2 before it, W[k], and the v1 that Cs2 took in phase 1, B[k], to
+* W[k+1] = p2 W[k] + (1 - p2) B[k]. Cycles where the two differ by under 5 mV are left out.
+let p2 = 0
+let p2_count = 0
+let k = 1
+while k <= 12
+  if abs(w2[k] - b[k]) gt 5e-3
+    let p2 = p2 + (w2[k+1] - b[k])/(w2[k] - b[k])
+    let p2_count = p2_count + 1
+  end
+  let k = k + 1
+end
+if p2_count gt 3
+  let p2 = p2/p2_count
+else
+  let p2 = -1
+end
+
 * CS2 KICK ON V1 IN PHASE 1
 * Fraction of (v1 - v2) lost by v1 when Cs2 connects, from the last held cycles.
 let cs2_kick = ((a[5] - b[5])/(a[5] - w2[5]) + (a[11] - b[11])/(a[11] - w2[11]))/2
@@ -364,6 +383,7 @@ if dead1 eq 1
   let cm1_final_mv = 1e4
 end
 if dead2 eq 1
+  let p2 = -1
   let cm2_mv = 1e4
   let cm2_final_mv = 1e4
 end
@@ -373,13 +393,14 @@ end
 * start more than 1 mV away voids every figure.
 if start_error gt 1e-3
   let p1 = 0
+  let p2 = 0
   let stack_gain = 0
   let input_gain = 0
   let refp_plate_error_mv = 1e3
   let refn_plate_error_mv = 1e3
 end
 
-print start_error p1 stack_gain input_gain cs2_kick cm1_mv cm2_mv cm1_final_mv cm2_final_mv refp_plate_error_mv refn_plate_error_mv
+print start_error p1 p2 stack_gain input_gain cs2_kick cm1_mv cm2_mv cm1_final_mv cm2_final_mv refp_plate_error_mv refn_plate_error_mv
 .endc
 
 .end

@@ -18,8 +18,9 @@ rrefn refn_src refn 1k
 rvcm vcm_src vcm 1k
 
 * INPUT, +0.25 FULL SCALE AT A vdd/2 COMMON MODE
-vinp inp_src 0 pwl(0 0 10u {0.625*vdd})
-vinn inn_src 0 pwl(0 0 10u {0.375*vdd})
+.param dc = 0.25
+vinp inp_src 0 pwl(0 0 10u {(0.5 + dc/2)*vdd})
+vinn inn_src 0 pwl(0 0 10u {(0.5 - dc/2)*vdd})
 rinp inp_src inp 10k
 rinn inn_src inn 10k
 
@@ -47,10 +48,11 @@ xclkload clkn clk_logic vdd_decimator 0 sg13g2_inv_1
 * counts within one of the long-run density after 4 cycles, and the doublers reach their level
 * in 2, so 8 settling cycles are left out. Switches rather than .ic set the state, because C1's
 * inner nodes have other names in the extracted netlist and would start at 0 V under uic.
-vstart1p start1p 0 {vdd/4+0.0195}
-vstart1n start1n 0 {vdd/4+0.0145}
-vstart2p start2p 0 {vdd/4+0.023}
-vstart2n start2n 0 {vdd/4+0.019}
+.param cm1_start = 0.017 cm2_start = 0.021 v1_start = 0.005 v2_start = 0.004
+vstart1p start1p 0 {vdd/4 + cm1_start + v1_start/2}
+vstart1n start1n 0 {vdd/4 + cm1_start - v1_start/2}
+vstart2p start2p 0 {vdd/4 + cm2_start + v2_start/2}
+vstart2n start2n 0 {vdd/4 + cm2_start - v2_start/2}
 vhold hold_src 0 pwl(0 1.2 9.9u 1.2 9.905u -0.3)
 rhold hold_src hold 1k
 xhold1p start1p hold xdut.v1p 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -4,7 +4,8 @@
 module modulator #(
     parameter real p1 = 0.97,              // C1 / (C1 + Cs/2)
     parameter real p2 = 0.95,              // C2 / (C2 + Cs2)
-    parameter real a = 0.2,                // comparator weight on v1
+    parameter real a = 0.2,                // comparator weight on v1, small signal
+    parameter real a_full = a,             // secant weight at full v1 swing
     parameter real gain_input = 2.0,
     parameter real gain_reference = 2.0,
     parameter real cs2_kick = 0.0103,      // share of v1 - v2 lost to Cs2
@@ -22,10 +23,23 @@ module modulator #(
     input real refn,
     input real vdd,
     input wire clk,
-    output logic q
+    output logic \bit 
 );
 
   // vdd is carried for pin compatibility only. The loop scales with refp - refn.
+
+  localparam real v1_knee = 0.02;          // V, end of the small-signal weight
+  localparam real v1_full = 0.09;          // V, where a_full is measured
+
+  // SUMMING INPUT
+  // Piecewise linear in v1: slope a up to v1_knee, then the line through a_full * v1_full.
+  function automatic real weighted(input real v);
+    real magnitude, slope;
+    magnitude = (v < 0.0) ? -v : v;
+    slope = (a_full * v1_full - a * v1_knee) / (v1_full - v1_knee);
+    if (magnitude <= v1_knee) return a * v;
+    return ((v < 0.0) ? -1.0 : 1.0) * (a * v1_knee + slope * (magnitude - v1_knee));
+  endfunction
 
   // LOOP STATE
   real v1 = v1_start;                      // differential, V
@@ -37,15 +51,15 @@ module modulator #(
   integer noise_seed = seed;
   integer ktc_seed = seed ^ 32'h2545f491;  // far from any small seed's sequence
 
-  initial q = 1'b0;
+  initial \bit  = 1'b0;
 
   // PHASE 1: DECISION, CS2 KICK, SAMPLING
   // Both Gaussian sequences are drawn every cycle whatever their rms, so that one seed gives the
   // same realisation at every noise level.
   always @(posedge clk) begin
     comparator_noise = noise * $dist_normal(noise_seed, 0, 1000000) * 1.0e-6;
-    dac = (v2 + a * v1 + offset + comparator_noise > 0.0) ? 1.0 : -1.0;
-    q <= (dac > 0.0);
+    dac = (v2 + weighted(v1) + offset + comparator_noise > 0.0) ? 1.0 : -1.0;
+    \bit  <= (dac > 0.0);
     v1 = v1 - cs2_kick * (v1 - v2);
     v1_sampled = v1;
   end

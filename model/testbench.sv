@@ -8,6 +8,7 @@ module testbench;
   parameter real p1 = 0.97;
   parameter real p2 = 0.95;
   parameter real a = 0.2;
+  parameter real a_full = a;
   parameter real gain_input = 2.0;
   parameter real gain_reference = 2.0;
   parameter real cs2_kick = 0.0103;
@@ -25,14 +26,14 @@ module testbench;
   real vdd = 0.6;
   real refp, refn, inp, inn;
   logic clk = 1'b0;
-  wire q;
+  wire bitstream;
 
   modulator #(
-      .p1(p1), .p2(p2), .a(a), .gain_input(gain_input), .gain_reference(gain_reference),
+      .p1(p1), .p2(p2), .a(a), .a_full(a_full), .gain_input(gain_input), .gain_reference(gain_reference),
       .cs2_kick(cs2_kick), .offset(offset), .noise(noise), .seed(seed),
       .ktc_noise(ktc_noise), .leak(leak), .v1_start(v1_start), .v2_start(v2_start)
   ) dut (
-      .inp(inp), .inn(inn), .refp(refp), .refn(refn), .vdd(vdd), .clk(clk), .q(q)
+      .inp(inp), .inn(inn), .refp(refp), .refn(refn), .vdd(vdd), .clk(clk), .\bit (bitstream)
   );
 
   // RUN SETTINGS
@@ -82,8 +83,8 @@ module testbench;
       #(half_period);
 
       if (n >= settle) begin
-        $fwrite(file, "%0d\n", q);
-        if (q === 1'b1) ones++;
+        $fwrite(file, "%0d\n", bitstream);
+        if (bitstream === 1'b1) ones++;
         v1_sum += dut.v1;
         v1_square += dut.v1 * dut.v1;
         v2_sum += dut.v2;

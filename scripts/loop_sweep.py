@@ -67,7 +67,8 @@ def compile_model(work, parameters):
 
 def simulate(program, bits_path, cycles, settle, stimulus):
     """Run the testbench, check its bit file and return its printed figures and bits."""
-    command = ["vvp", "-n", program, f"+bits={bits_path}", f"+cycles={cycles}", f"+settle={settle}", stimulus]
+    stimulus = [stimulus] if isinstance(stimulus, str) else list(stimulus)
+    command = ["vvp", "-n", program, f"+bits={bits_path}", f"+cycles={cycles}", f"+settle={settle}", *stimulus]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise RunError(f"{' '.join(command)} exited {result.returncode}: {result.stderr.strip()}")

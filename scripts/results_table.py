@@ -84,7 +84,7 @@ def limit_text(low, high, unit):
     return f"at most {high:g}{unit}"
 
 
-def table(rows, values):
+def table(rows, values, first=()):
     found = {}
     for row, corner, value in values:
         if row not in rows:
@@ -92,7 +92,11 @@ def table(rows, values):
         found.setdefault(row, {}).setdefault(corner, []).append(value)
 
     lines = ["| row | from | limit | tt | slow | fast | other | margin |", "|---|---|---|---|---|---|---|---|"]
-    for row in sorted(found, key=lambda name: (rows[name][3] != "spec", name)):
+    for name in first:
+        if name not in found:
+            raise DataError(f"no values for {name}, asked to come first")
+    order = {name: index for index, name in enumerate(first)}
+    for row in sorted(found, key=lambda name: (order.get(name, len(order)), rows[name][3] != "spec", name)):
         low, high, unit, source = rows[row]
         cells = []
         for corner in CORNERS:
@@ -111,9 +115,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("config", help="the configuration that the run used")
+    parser.add_argument("--first", nargs="*", default=[], help="rows put ahead of the others, in this order")
     args = parser.parse_args(argv)
     try:
-        print(table(read_rows(args.config), read_values(args.values)))
+        print(table(read_rows(args.config), read_values(args.values), args.first))
     except DataError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -76,3 +76,13 @@ def test_unknown_row_fails(tmp_path):
 
 def test_empty_file_fails(tmp_path):
     assert run(write(tmp_path, [])).returncode != 0
+
+
+def test_principal_rows_come_first_in_the_order_given():
+    result = subprocess.run([sys.executable, SCRIPT, str(VALUES), CONFIG, "--first", "weight", "level"],
+                            capture_output=True, text=True, cwd=ROOT)
+    names = list(rows(result))
+    assert names[:2] == ["weight", "level"]
+    missing = subprocess.run([sys.executable, SCRIPT, str(VALUES), CONFIG, "--first", "sndr"],
+                             capture_output=True, text=True, cwd=ROOT)
+    assert missing.returncode != 0

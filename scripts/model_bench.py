@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""The real-number model at one corner, with its parameters from block decks: SNDR and DC sweep."""
+
+import os
+import resource
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import characterise  # noqa: E402
+import loop_sweep  # noqa: E402
+import sndr  # noqa: E402
+
+SEED = 1
+NOISE_FACTOR = 3.0           # the comparator noise is an estimate from .noise
+
+# TONE
+TONE_DBFS = -6.0
+TONE_BIN = 23                # 89.8 Hz
+POINTS = 65536
+TONE_SETTLE = 4096
+EDGE_BIN = sndr.band_edge_bin(250.0, 256000.0, POINTS)
+
+# DC SWEEP THROUGH ZERO
+DC_STEP = 0.0005             # 0.05% of full scale
+DC_STEPS = 40                # each side, to 2%
+DC_SETTLE = 2048
+DC_CYCLES = 16384
+DENSITY_INPUT = 0.25
+
+
+class BenchError(Exception):
+    pass
+
+
+def model_parameters(parameters, noise_factor=1.0):
+    chosen = {name: parameters[name] for name in
+              ("p1", "p2", "a", "a_full", "gain_input", "gain_reference", "cs2_kick", "offset", "ktc_noise", "leak")}
+    chosen["noise"] = noise_factor * parameters["noise"]
+    chosen["seed"] = SEED
+    return chosen
+
+
+def loop_zero(p2, a):
+    """Zero of the loop filter seen at the summing input, v2 + a v1."""
+    if a <= 0:
+        raise BenchError(f"weight a = {a:g}")
+    return p2 - (1.0 - p2) / a
+
+
+def tone_sndr(program, work, vdd):
+    path = os.path.join(work, f"{os.path.basename(program)}.tone.txt")
+    _, bits = loop_sweep.simulate(program, path, POINTS, TONE_SETTLE, [f"+dbfs={TONE_DBFS!r}", f"+bin={TONE_BIN}",
+                                                                        f"+points={POINTS}", f"+vdd={vdd!r}"])
+    return sndr.sndr_db(bits, TONE_BIN, EDGE_BIN)
+
+
+def dc_sweep(program, work, vdd):
+    """Ones in DC_CYCLES for each input step, from -DC_STEPS to +DC_STEPS."""
+    steps = list(range(-DC_STEPS, DC_STEPS + 1))
+    ones = []
+    for step in steps:
+        path = os.path.join(work, "dc.txt")
+        _, bits = loop_sweep.simulate(program, path, DC_CYCLES, DC_SETTLE, [f"+dc={step * DC_STEP!r}", f"+vdd={vdd!r}"])
+        ones.append(int((bits > 0).sum()))
+    return steps, ones
+
+
+def dead_zone_pct(steps, ones, cycles):
+    """Width in % of full scale of the widest run of inputs at exactly half density, one step each.
+
+    The sweep must rise through half density: its ends must lie below and above it.
+    """
+    if len(steps) != len(ones) or len(steps) < 3:
+        raise BenchError("the DC sweep has too few points")
+    if not 2 * ones[0] < cycles < 2 * ones[-1]:
+        raise BenchError(f"the DC sweep does not rise through half density ({ones[0]} and {ones[-1]} of {cycles})")
+    zone = loop_sweep.dead_zone(steps, ones, cycles)
+    if zone is None:
+        return 0.0
+    return 100.0 * DC_STEP * (zone[1] - zone[0] + 1)
+
+
+def main():
+    try:
+        corner = characterise.corner_from_environment()
+        vdd = float(os.environ.get("SIGNOFF_VDD", ""))
+    except (characterise.CharacteriseError, ValueError) as error:
+        print(f"model_bench: {error or 'SIGNOFF_VDD unset'}", file=sys.stderr)
+        return 1
+    work = os.path.join(os.environ["SIGNOFF_DIR"], "model")
+    os.makedirs(work, exist_ok=True)
+
+    try:
+        parameters, details = characterise.characterise(**corner)
+        characterise.print_parameters(parameters, details)
+        print(f"loop_zero = {loop_zero(parameters['p2'], parameters['a']):.4f}")
+
+        program = loop_sweep.compile_model(work, model_parameters(parameters))
+        noisy = loop_sweep.compile_model(work, model_parameters(parameters, NOISE_FACTOR))
+        print(f"sndr_db = {tone_sndr(program, work, vdd):.2f}")
+        print(f"sndr_noise3x_db = {tone_sndr(noisy, work, vdd):.2f}")
+
+        figures, _ = loop_sweep.simulate(program, os.path.join(work, "density.txt"), DC_CYCLES, DC_SETTLE,
+                                         [f"+dc={DENSITY_INPUT!r}", f"+vdd={vdd!r}"])
+        print(f"density = {figures['density']:.6f}")
+        print(f"v1_rms_mv = {figures['v1_rms_mv']:.4f}")
+
+        steps, ones = dc_sweep(program, work, vdd)
+        print(f"dead_zone_pct = {dead_zone_pct(steps, ones, DC_CYCLES):.3f}")
+    except (characterise.CharacteriseError, loop_sweep.RunError, sndr.DataError, BenchError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

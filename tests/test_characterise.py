@@ -1,0 +1,114 @@
+import math
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import characterise  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+NETLIST = os.path.join(CASES, "characterise_netlist.spice")
+KT_300 = 1.380649e-23 * 300.0
+
+
+def header(tmp_path, corner):
+    path = tmp_path / "header.spice"
+    text = open(os.path.join(CASES, "characterise_header.spice")).read()
+    library = os.path.join(CASES, "characterise_corner_cap.lib")
+    path.write_text(text.replace("CAPLIB", library).replace("cap_wcs", f"cap_{corner}"))
+    return str(path)
+
+
+def test_figures_are_read_and_the_last_value_kept():
+    text = "p1 = 0.96479\nnoise analysis\nweight = 1.9e-01\nweight = -2.5E-1\nstatus = done\n"
+    assert characterise.parse_figures(text) == {"p1": 0.96479, "weight": -0.25}
+
+
+def test_area_density_follows_the_selected_section(tmp_path):
+    assert characterise.cmim_area_density(header(tmp_path, "wcs")) == pytest.approx(1.65e-15)
+    assert characterise.cmim_area_density(header(tmp_path, "typ")) == pytest.approx(1.5e-15)
+
+
+def test_missing_section_or_selection_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.cmim_area_density(header(tmp_path, "bcs"))
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".option reltol=1e-4\n")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.cmim_area_density(str(empty))
+
+
+def test_capacitors_of_integrator1_alone():
+    c1, cs = characterise.integrator_capacitors(NETLIST, 1.5e-15)
+    unit = 1.5e-15 * 400 + 40e-18 * 80
+    assert c1 == pytest.approx(4 * unit)
+    assert cs == pytest.approx(1.5e-15 * 100 + 40e-18 * 40)
+
+
+@pytest.mark.parametrize("smaller", ["outp", "outn"])
+def test_smaller_side_of_c1_is_taken(tmp_path, smaller):
+    text = open(NETLIST).read()
+    lines = text.split("\n")
+    index = next(number for number, line in enumerate(lines) if line.startswith("X") and f" {smaller} vss" in line
+                 and "integrator1" in "\n".join(lines[:number]) and "l=20u" in line)
+    del lines[index]
+    path = tmp_path / "netlist.spice"
+    path.write_text("\n".join(lines))
+    c1, _ = characterise.integrator_capacitors(str(path), 1.5e-15)
+    assert c1 == pytest.approx(3 * (1.5e-15 * 400 + 40e-18 * 80))
+
+
+def test_missing_or_garbled_capacitors_fail(tmp_path):
+    text = open(NETLIST).read()
+    missing = tmp_path / "missing.spice"
+    missing.write_text(text.replace("sbn_t sbn_b cap_cmim", "sbn_t sbn_x cap_cmim"))
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.integrator_capacitors(str(missing), 1.5e-15)
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(text.replace("X1 outp vss cap_cmim l=20u", "X1 outp vss cap_cmim l=twenty"))
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.integrator_capacitors(str(garbled), 1.5e-15)
+    absent = tmp_path / "absent.spice"
+    absent.write_text(text.replace("integrator1", "integrator9"))
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.integrator_capacitors(str(absent), 1.5e-15)
+
+
+def test_ktc_noise_known_answer():
+    # (1 - p1)^2 2kT/Cs + (1 - p1) kT/C1 a side, twice for the difference
+    expected = math.sqrt(2 * (0.03 ** 2 * 2 * KT_300 / 0.3e-12 + 0.03 * KT_300 / 4.85e-12))
+    assert expected == pytest.approx(10.047e-6, rel=1e-3)
+    assert characterise.ktc_noise(0.97, 4.85e-12, 0.3e-12, 300.0) == pytest.approx(expected, rel=1e-9)
+    assert characterise.ktc_noise(0.97, 4.85e-12, 0.15e-12, 300.0) > 1.2 * expected
+
+
+def test_deck_takes_the_corner_after_its_title(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("a bench\n.param dc = 0.25\n.include $ROOT/circuit/modulator.sp\n.end\n")
+    text = characterise.deck_text(str(bench), "h.spice", "n.spice", [(".param dc = 0.25", ".param dc = -0.15")])
+    lines = text.split("\n")
+    assert lines[:3] == ["a bench", ".include h.spice", ".include n.spice"]
+    assert ".param dc = -0.15" in lines
+    assert f".include {characterise.ROOT}/circuit/modulator.sp" in lines
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.deck_text(str(bench), "h.spice", "n.spice", [(".param dc = 0.5", ".param dc = 0")])
+
+
+def test_deck_with_an_error_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.run_deck("broken deck\nr1 a 0 1k\nxbad a b nosuchcell\n.end\n", str(tmp_path), "broken")
+
+
+def test_deck_figures_are_returned(tmp_path):
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
+    assert characterise.run_deck(deck, str(tmp_path), "divider")["half"] == pytest.approx(0.75)
+
+
+def test_missing_figure_or_value_out_of_range_fails():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.need({}, "p1", "integrator")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.need({"p1": -1.0}, "p1", "integrator", 0.5, 1.0)
+    assert characterise.need({"p1": 0.97}, "p1", "integrator", 0.5, 1.0) == 0.97
