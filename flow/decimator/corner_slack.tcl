@@ -1,0 +1,7 @@
+# WORST SLACK AT EACH CORNER
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+  puts $report [format "%s setup_slack_ns %.4f" $corner [worst_slack -max -corner $corner]]
+  puts $report [format "%s hold_slack_ns %.4f" $corner [worst_slack -min -corner $corner]]
+}
+close $report
