@@ -54,8 +54,8 @@ xcwvalid valid vss cparasitic c=5f
 .ic v(q)=0 v(qb)={vdd}
 .option abstol=1e-10
 .csparam vsupply = {vdd}
-.csparam base1 = {vdd/4+cm1}
-.csparam base2 = {vdd/4+cm2}
+.csparam cm1_offset = {cm1}
+.csparam cm2_offset = {cm2}
 .csparam case_count = {cases}
 
 .control
@@ -81,6 +81,8 @@ let v1_shift[5] = 0.015
 let v1_shift[6] = -0.015
 let v1_shift[7] = -0.015
 let trip = 0*vector(8)
+let base1 = vsupply/4 + cm1_offset
+let base2 = vsupply/4 + cm2_offset
 
 * TRIP SEARCH
 * Bisection between -100 and +100 mV, 12 steps to 0.05 mV. A trip at either end of the range

@@ -220,14 +220,15 @@ findings, numbered on from the second review's.
      - a = 0.2 (56 dB held down to a = 0.06); the common modes within 15 mV of each other; the
        weight measured at that split and at full v1 swing
      - own rows ``common_mode_split`` (modulator bench, every corner) and the four comparator
-       weight rows. The characteriser is not built yet (``model`` in ``signoff/pending``).
+       weight rows. The model bench measures a at the common modes that the integrator bench
+       settles to and at 90 mV of v1, at every corner.
    * - 13
      - At a = 0.1 the model and a slightly different loop differ by up to two counts in 256,
        and at 128 counted cycles 15% of draws exceed the agreement limit.
      - risks agreement
      - a = 0.2, where 99.9% of 256-cycle windows lie within one count; 256 counted cycles kept
-     - ``make loop-sweep``; the modulator bench counts 256 cycles. The agreement bench is not
-       built yet (``bazel:spec:agreement`` in ``signoff/pending``).
+     - ``make loop-sweep``; the modulator and agreement benches count 256 cycles; row
+       ``agreement`` at every corner
    * - 14
      - The modulator run took 29 to 38 CPU minutes, and CI would run it six times with the
        agreement bench.
@@ -247,6 +248,64 @@ findings, numbered on from the second review's.
        the loop feels comparator offset and noise about twice as much.
      - degrades margin
      - summing-input offset sigma budgeted at 8 mV; noise estimated from .noise
-     - own rows ``comparator_offset_budget`` (30 samples at slow) and ``comparator_noise``
-       (every corner). The model's SNDR at three times the noise estimate is not built yet
-       (``model`` in ``signoff/pending``).
+     - own rows ``comparator_offset_budget`` (30 samples at slow), ``comparator_noise`` and
+       ``model_noise_margin`` (the model's SNDR at three times the noise estimate, every corner)
+
+Review of the model, the agreement bench and the decimator
+----------------------------------------------------------
+
+Building the characteriser, the agreement bench and the decimator gave these findings, numbered
+on. The tt figures are from ``signoff sim signoff/bazel.toml model --corner tt`` and the
+agreement bench at tt during this work, on the extracted integrator1 and comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - The comparator weight follows the split of the integrators' common modes, so the weight
+       bench's cases at +20 mV on both pairs are not the loop's weight. At tt they give 0.178,
+       and 0.189 at the +19.9 and +25.4 mV that the integrator bench settles to.
+     - risks agreement and sndr
+     - the characteriser takes both common modes from the integrator bench at the same corner
+       and measures the weight there, at 20 mV and at 90 mV of v1
+     - model and agreement benches, which print ``a``, ``a_full``, ``cm1_mv`` and ``cm2_mv``;
+       rows ``sndr`` and ``agreement``
+   * - 18
+     - A slip in Cs2 is seen by no specification row. Cs2 at 100 fF moves p2 from 0.949 to
+       0.904 and the loop filter's zero from 0.68 to 0.38, while the model's SNDR falls by
+       1.5 dB, its density at +0.25 full scale stays within 0.0002 and v1 swings 14% more.
+     - degrades margin
+     - own row on the zero, p2 - (1 - p2)/a, held to 0.45 to 0.78, the weights 0.1 to 0.3 at
+       which the loop-weight sweep gives 70 dB or more
+     - own row ``loop_zero``; planted fault ``integrator2_cs2``
+   * - 19
+     - The model's switch leakage is the worst switch's leakage on one side of C1 for a whole
+       period, a bound. At fast, 0.32 nA gives 0.26 mV a cycle and moves the model's density
+       at -0.15 full scale by one count in 256 against a model without it, while the
+       transistors' two sides leak alike.
+     - risks agreement at fast
+     - kept as a bound, since it only shifts the density, and printed by both benches
+       (``leak_uv``)
+     - row ``agreement`` at fast
+   * - 20
+     - The weight at full v1 swing hardly matters: the comparator turns where v2 + a v1 is
+       near zero, and v2 stays within a few mV, so beyond 20 mV of v1 the sign of v1 decides.
+       The model with its default loop and no noise gives the same 65,536-bit stream at
+       +0.25 full scale with a_full = 0.3 as with a_full = a = 0.2, and with the -6 dBFS tone
+       72.6 dB against 73.2 dB.
+     - none
+     - the model carries both weights as measured, piecewise linear in v1
+     - model bench (``a``, ``a_full``)
+   * - 21
+     - After a reset, the first three output words of the decimator still hold bits from
+       before the release in their windows.
+     - blocks decimator_reset
+     - valid stays low for the first three words after the synchronised release
+     - decimator bench: ``decimator_reset`` and a second decimator fed the inverted stream
+       before the release, whose words must equal the first one's
