@@ -233,8 +233,12 @@ findings, numbered on from the second review's.
      - The modulator run took 29 to 38 CPU minutes, and CI would run it six times with the
        agreement bench.
      - blocks the CI budget
-     - as case 3 of the review of the first cut
-     - as case 3 of the review of the first cut
+     - as case 3 of the review of the first cut. The agreement bench takes -0.15 full scale,
+       so that its run adds a second point of the transfer. CI runs the transistors six times
+       and is over its budget.
+     - the modulator bench prints ``cpu_s_per_cycle`` and the agreement bench
+       ``transistor_cpu_s_per_cycle``; README run-time table; ``modulator_run_time`` and
+       ``ci_cpu_budget`` in ``signoff/pending``
    * - 15
      - A stack middle node released alone starts phase 2 at vcm + vin - refp, -0.33 V at
        0.65 V with -0.5 full scale, which would put 1.65 V across a boosted gate, and no row
@@ -286,9 +290,10 @@ agreement bench at tt during this work, on the extracted integrator1 and compara
      - own row ``loop_zero``; planted fault ``integrator2_cs2``
    * - 19
      - The model's switch leakage is the worst switch's leakage on one side of C1 for a whole
-       period, a bound. At fast, 0.32 nA gives 0.26 mV a cycle and moves the model's density
-       at -0.15 full scale by one count in 256 against a model without it, while the
-       transistors' two sides leak alike.
+       period, a bound. At fast, 0.32 nA gives 0.28 mV a cycle, while the transistors' two
+       sides leak alike. With the tt parameters at 0.65 V, 0.26 mV a cycle moves the model's
+       count at -0.15 full scale from 107 to 108 in 256 (model/testbench.sv in Icarus, 8
+       settling and 256 counted cycles, as the agreement bench runs it).
      - risks agreement at fast
      - kept as a bound, since it only shifts the density, and printed by both benches
        (``leak_uv``)
@@ -298,7 +303,8 @@ agreement bench at tt during this work, on the extracted integrator1 and compara
        near zero, and v2 stays within a few mV, so beyond 20 mV of v1 the sign of v1 decides.
        The model with its default loop and no noise gives the same 65,536-bit stream at
        +0.25 full scale with a_full = 0.3 as with a_full = a = 0.2, and with the -6 dBFS tone
-       72.6 dB against 73.2 dB.
+       72.6 dB against 73.2 dB (model/testbench.sv in Icarus, 4096 settling cycles, and
+       scripts/sndr.py).
      - none
      - the model carries both weights as measured, piecewise linear in v1
      - model bench (``a``, ``a_full``)

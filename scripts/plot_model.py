@@ -98,7 +98,7 @@ def transfer(parameters, vdd, points, output, corner):
         densities = []
         for value in inputs:
             figures, _ = loop_sweep.simulate(program, os.path.join(work, "bits.txt"), model_bench.DC_CYCLES,
-                                             model_bench.DC_SETTLE, [f"+dc={value!r}", f"+vdd={vdd!r}"])
+                                             model_bench.DC_SETTLE, [f"+dc={float(value)!r}", f"+vdd={vdd!r}"])
             densities.append(figures["density"])
 
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
