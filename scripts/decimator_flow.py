@@ -29,8 +29,8 @@ VIOLATIONS = {
     },
 }
 
-# Density and fill coverage are rules of the whole chip, which is filled at the top level. The
-# block has no fill, so these rules fail on it and are counted apart.
+# Density and fill coverage are rules of the whole chip, and the block carries no fill, so these
+# rules fail on it. They are printed apart as density_rules_waived.
 DENSITY_RULE = re.compile(r"density|coverage ratio", re.IGNORECASE)
 
 # The flow rounds its own worst slack, so the corner report may differ from it by this much.
