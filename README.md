@@ -323,4 +323,7 @@ bench run time and solver failures. Both the benches and the CI budget are liste
 Every row not met and every part of the specification not built yet is listed in
 `signoff/pending` with its reason. Every row of the specification now runs and is met. The
 modulator and agreement benches and the CI run are over their CPU budgets, and no planted
-fault reaches comparator_mismatch_errors.
+fault reaches comparator_mismatch_errors. Outside CI, `make crossings` with the drawn blocks
+misses two rows at ff, 0.65 V with wcs passives: the extracted comparator's 1 mV decision at
+70 C and gate_stress at 0 C (1.3201 V against 1.32 V). The note Crossings of the
+specification's ranges has the table.
