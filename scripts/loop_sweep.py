@@ -72,6 +72,9 @@ def simulate(program, bits_path, cycles, settle, stimulus):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise RunError(f"{' '.join(command)} exited {result.returncode}: {result.stderr.strip()}")
+    # Icarus only warns about a plusarg it cannot read and runs on with the value at zero.
+    if "Invalid" in result.stdout + result.stderr:
+        raise RunError(f"{' '.join(command)}: a plusarg was not read: {(result.stdout + result.stderr).strip()}")
     figures = {}
     for line in result.stdout.splitlines():
         if " = " in line:

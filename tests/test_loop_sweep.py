@@ -97,6 +97,12 @@ def test_bench_without_stimulus_fails(work):
         loop_sweep.simulate(program, os.path.join(work, "bits.txt"), 64, 0, "+bin=23")
 
 
+def test_garbled_input_fails(work):
+    program = loop_sweep.compile_model(work, {"a": 0.2})
+    with pytest.raises(loop_sweep.RunError, match="not read"):
+        loop_sweep.simulate(program, os.path.join(work, "bits.txt"), 64, 0, ["+dc=np.float64(0.2)", "+vdd=0.6"])
+
+
 def test_sweep_fails_when_the_bench_does_not_compile(monkeypatch, tmp_path):
     monkeypatch.setattr(loop_sweep, "MODEL", [str(tmp_path / "absent.sv")])
     assert loop_sweep.main(["--weights", "0.2", "--noise-weights"]) == 1
