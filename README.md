@@ -314,7 +314,10 @@ sharing the machine, so they carry up to a factor of 1.5 of load.
 | signoff/comparator.toml | DRC, LVS, extraction, 1 bench run, planted fault | 90 s |
 
 The modulator bench is about 4 times the aim of 10 CPU minutes a corner, and the agreement
-bench repeats that transistor run at a second input. The attempts are in the note Modulator
+bench repeats that transistor run at a second input, where 12 minutes were planned. The model
+bench (4.5 minutes against 3 planned) and the decimator flow (14.7 against 10) are over their
+plans too. The agreement bench measures the model's parameters again, because benches share no
+results, which adds 4.5 CPU minutes a corner. The attempts are in the note Modulator
 bench run time and solver failures. Both the benches and the CI budget are listed in
 `signoff/pending` (`modulator_run_time`, `ci_cpu_budget`).
 
