@@ -30,22 +30,14 @@ module modulator #(
 
   localparam real v1_knee = 0.02;          // V, end of the small-signal weight
   localparam real v1_full = 0.09;          // V, where a_full is measured
-
-  // SUMMING INPUT
-  // Piecewise linear in v1: slope a up to v1_knee, then the line through a_full * v1_full.
-  function automatic real weighted(input real v);
-    real magnitude, slope;
-    magnitude = (v < 0.0) ? -v : v;
-    slope = (a_full * v1_full - a * v1_knee) / (v1_full - v1_knee);
-    if (magnitude <= v1_knee) return a * v;
-    return ((v < 0.0) ? -1.0 : 1.0) * (a * v1_knee + slope * (magnitude - v1_knee));
-  endfunction
+  localparam real slope = (a_full * v1_full - a * v1_knee) / (v1_full - v1_knee);
 
   // LOOP STATE
   real v1 = v1_start;                      // differential, V
   real v2 = v2_start;
   real v1_sampled = v1_start;              // held on Cs2 through phase 1
   real dac = -1.0;
+  real weighted_v1;
   real comparator_noise;
   real sampled_noise;
   integer noise_seed = seed;
@@ -58,7 +50,14 @@ module modulator #(
   // same realisation at every noise level.
   always @(posedge clk) begin
     comparator_noise = noise * $dist_normal(noise_seed, 0, 1000000) * 1.0e-6;
-    dac = (v2 + weighted(v1) + offset + comparator_noise > 0.0) ? 1.0 : -1.0;
+
+    // SUMMING INPUT
+    // Piecewise linear in v1: slope a up to v1_knee, then the line through a_full * v1_full. It is
+    // written in line because a function call costs Icarus more than the arithmetic.
+    if (v1 > v1_knee) weighted_v1 = a * v1_knee + slope * (v1 - v1_knee);
+    else if (v1 < -v1_knee) weighted_v1 = -(a * v1_knee + slope * (-v1 - v1_knee));
+    else weighted_v1 = a * v1;
+    dac = (v2 + weighted_v1 + offset + comparator_noise > 0.0) ? 1.0 : -1.0;
     \bit  <= (dac > 0.0);
     v1 = v1 - cs2_kick * (v1 - v2);
     v1_sampled = v1;

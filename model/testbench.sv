@@ -37,17 +37,28 @@ module testbench;
   );
 
   // RUN SETTINGS
-  real dc, dbfs, differential;
+  real dc, dbfs, differential, amplitude, phase_step, sample, samples;
   integer bin = 23;
   integer points = 65536;
   integer settle = 4096;
   integer cycles = 65536;
-  string bits_path = "bits.txt";
-  logic is_dc, is_sine;
+  string bits_path;
+  logic is_dc, is_sine, write_bits, keep_states;
 
   // RESULTS
-  integer file, n, ones;
+  integer file, ones;
   real v1_sum, v1_square, v2_sum, v2_square, mean1, mean2;
+
+  // SINE INPUT
+  // amplitude and phase_step are the leading products of 10 ** (dbfs / 20) * (refp - refn) * sin(...)
+  // and 2 pi bin n / points, taken once. Any other grouping rounds differently and changes the
+  // bitstream. The sample count is kept as a real because Icarus converts an integer bit by bit.
+  task next_sample;
+    differential = amplitude * $sin(phase_step * sample / samples);
+    inp = vdd / 2.0 + differential / 2.0;
+    inn = vdd / 2.0 - differential / 2.0;
+    sample += 1.0;
+  endtask
 
   initial begin
     is_dc = $value$plusargs("dc=%f", dc);
@@ -56,15 +67,18 @@ module testbench;
     void'($value$plusargs("points=%d", points));
     void'($value$plusargs("settle=%d", settle));
     void'($value$plusargs("cycles=%d", cycles));
-    void'($value$plusargs("bits=%s", bits_path));
+    write_bits = $value$plusargs("bits=%s", bits_path);
+    keep_states = $test$plusargs("states");
     void'($value$plusargs("vdd=%f", vdd));
     if (is_dc == is_sine) $fatal(1, "give either +dc=FRACTION or +dbfs=LEVEL");
     if (settle < 0 || cycles < 1) $fatal(1, "settle must be 0 or more and cycles 1 or more");
 
     refp = vdd;
     refn = 0.0;
-    file = $fopen(bits_path, "w");
-    if (file == 0) $fatal(1, "cannot write %s", bits_path);
+    if (write_bits) begin
+      file = $fopen(bits_path, "w");
+      if (file == 0) $fatal(1, "cannot write %s", bits_path);
+    end
     ones = 0;
     v1_sum = 0.0;
     v1_square = 0.0;
@@ -73,18 +87,32 @@ module testbench;
 
     // CLOCK AND INPUT
     // The input for each cycle is set with the rising edge, so it is settled when the model takes
-    // it at the falling edge.
-    for (n = 0; n < settle + cycles; n++) begin
-      if (is_dc) differential = dc * (refp - refn);
-      else differential = 10.0 ** (dbfs / 20.0) * (refp - refn) * $sin(2.0 * pi * bin * n / points);
+    // it at the falling edge. Icarus reads every variable through a slow lookup, so a DC input is
+    // set once and the loops keep no index.
+    if (is_dc) begin
+      differential = dc * (refp - refn);
       inp = vdd / 2.0 + differential / 2.0;
       inn = vdd / 2.0 - differential / 2.0;
+    end
+    amplitude = 10.0 ** (dbfs / 20.0) * (refp - refn);
+    phase_step = 2.0 * pi * bin;
+    samples = points;
+    sample = 0.0;
+    repeat (settle) begin
+      if (is_sine) next_sample();
+      clk = 1'b1;
+      #(half_period);
+      clk = 1'b0;
+      #(half_period);
+    end
+    repeat (cycles) begin
+      if (is_sine) next_sample();
       clk = 1'b1;
       #(half_period);
 
-      if (n >= settle) begin
-        $fwrite(file, "%0d\n", bitstream);
-        if (bitstream === 1'b1) ones++;
+      if (bitstream === 1'b1) ones++;
+      if (write_bits) $fwrite(file, "%0d\n", bitstream);
+      if (keep_states) begin
         v1_sum += dut.v1;
         v1_square += dut.v1 * dut.v1;
         v2_sum += dut.v2;
@@ -93,17 +121,20 @@ module testbench;
       clk = 1'b0;
       #(half_period);
     end
-    $fclose(file);
+    if (write_bits) $fclose(file);
 
     // SUMMARY
     // The states are taken at the end of phase 1, and their rms is about the mean.
-    mean1 = v1_sum / cycles;
-    mean2 = v2_sum / cycles;
+    $display("ones = %0d", ones);
     $display("density = %.9f", 1.0 * ones / cycles);
-    $display("v1_mean_mv = %.4f", 1.0e3 * mean1);
-    $display("v1_rms_mv = %.4f", 1.0e3 * $sqrt(v1_square / cycles - mean1 * mean1));
-    $display("v2_mean_mv = %.4f", 1.0e3 * mean2);
-    $display("v2_rms_mv = %.4f", 1.0e3 * $sqrt(v2_square / cycles - mean2 * mean2));
+    if (keep_states) begin
+      mean1 = v1_sum / cycles;
+      mean2 = v2_sum / cycles;
+      $display("v1_mean_mv = %.4f", 1.0e3 * mean1);
+      $display("v1_rms_mv = %.4f", 1.0e3 * $sqrt(v1_square / cycles - mean1 * mean1));
+      $display("v2_mean_mv = %.4f", 1.0e3 * mean2);
+      $display("v2_rms_mv = %.4f", 1.0e3 * $sqrt(v2_square / cycles - mean2 * mean2));
+    end
     $finish;
   end
 

@@ -132,7 +132,7 @@ def main(argv=None):
         chosen.update(v1_start=START["v1_start"], v2_start=START["v2_start"])
         program = loop_sweep.compile_model(os.path.join(work, "characterise"), chosen)
         figures, _ = loop_sweep.simulate(program, os.path.join(work, "model_bits.txt"), args.count, SETTLE,
-                                         [f"+dc={DC!r}", f"+vdd={vdd!r}"])
+                                         [f"+dc={DC!r}", f"+vdd={vdd!r}"], states=True)
         model_density = figures["density"]
         model_ripple = 1e-3 * figures["v1_rms_mv"]
 

@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import math
 import os
 import resource
 import shutil
@@ -65,30 +66,66 @@ def compile_model(work, parameters):
     return target
 
 
-def simulate(program, bits_path, cycles, settle, stimulus):
-    """Run the testbench, check its bit file and return its printed figures and bits."""
+STATES = ("v1_mean_mv", "v1_rms_mv", "v2_mean_mv", "v2_rms_mv")
+
+
+def read_figures(text, cycles, states=False):
+    """Figures that the testbench printed, with the count of ones checked against the density."""
+    figures = {}
+    for line in text.splitlines():
+        if " = " not in line:
+            continue
+        key, value = (part.strip() for part in line.split(" = ", 1))
+        try:
+            figures[key] = float(value)
+        except ValueError:
+            raise RunError(f"not a number: {line.strip()!r}")
+        if not math.isfinite(figures[key]):
+            raise RunError(f"not a finite number: {line.strip()!r}")
+    wanted = ["ones", "density"] + (list(STATES) if states else [])
+    missing = [key for key in wanted if key not in figures]
+    if missing:
+        raise RunError(f"the testbench printed no {', '.join(missing)}")
+    ones = figures["ones"]
+    if not ones.is_integer() or not 0 <= ones <= cycles:
+        raise RunError(f"ones = {ones:g} is not a count of {cycles} cycles")
+    if abs(ones / cycles - figures["density"]) > 1e-8:
+        raise RunError(f"{ones:g} ones disagree with density {figures['density']}")
+    figures["ones"] = int(ones)
+    return figures
+
+
+def simulate(program, bits_path, cycles, settle, stimulus, states=False):
+    """Run the testbench and return its printed figures and bits.
+
+    The bit file is written only when bits_path is given, and v1 and v2 are summed only when states
+    is set, because each adds a tenth or more to the run in Icarus. Without a bit file the bits are
+    None and the printed count of ones stands in for them.
+    """
     stimulus = [stimulus] if isinstance(stimulus, str) else list(stimulus)
-    command = ["vvp", "-n", program, f"+bits={bits_path}", f"+cycles={cycles}", f"+settle={settle}", *stimulus]
+    command = ["vvp", "-n", program, f"+cycles={cycles}", f"+settle={settle}", *stimulus]
+    if bits_path is not None:
+        command.append(f"+bits={bits_path}")
+    if states:
+        command.append("+states")
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise RunError(f"{' '.join(command)} exited {result.returncode}: {result.stderr.strip()}")
     # Icarus only warns about a plusarg it cannot read and runs on with the value at zero.
     if "Invalid" in result.stdout + result.stderr:
         raise RunError(f"{' '.join(command)}: a plusarg was not read: {(result.stdout + result.stderr).strip()}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            key, value = line.split(" = ", 1)
-            figures[key.strip()] = float(value)
-    if "density" not in figures:
-        raise RunError(f"{' '.join(command)} printed no density")
+    try:
+        figures = read_figures(result.stdout, cycles, states)
+    except RunError as error:
+        raise RunError(f"{' '.join(command)}: {error}")
+    if bits_path is None:
+        return figures, None
     try:
         bits = sndr.read_bits(bits_path, cycles)
     except sndr.DataError as error:
         raise RunError(str(error))
-    ones = int((bits > 0).sum())
-    if abs(ones / cycles - figures["density"]) > 1e-8:
-        raise RunError(f"{bits_path}: {ones} ones disagree with density {figures['density']}")
+    if int((bits > 0).sum()) != figures["ones"]:
+        raise RunError(f"{bits_path}: {int((bits > 0).sum())} ones disagree with ones = {figures['ones']}")
     return figures, bits
 
 
@@ -132,12 +169,9 @@ def worst(errors):
 
 # JOBS
 
-def dc_job(program, work, step):
-    path = os.path.join(work, f"{os.path.basename(program)}.dc{step}.txt")
-    fraction = step * DC_STEP
-    _, bits = simulate(program, path, DC_CYCLES, DC_SETTLE, f"+dc={fraction!r}")
-    os.remove(path)
-    return int((bits > 0).sum())
+def dc_job(program, step):
+    figures, _ = simulate(program, None, DC_CYCLES, DC_SETTLE, f"+dc={step * DC_STEP!r}")
+    return figures["ones"]
 
 
 def tone_job(program, work):
@@ -153,7 +187,7 @@ def tone_job(program, work):
 def start_job(program, work):
     # Both runs start from v1 = v2 = 0 with one seed, so the short run is the start of the long one.
     path = os.path.join(work, f"{os.path.basename(program)}.start.txt")
-    figures, steady = simulate(program, path, START_REFERENCE, START_SETTLE, f"+dc={START_DC!r}")
+    figures, steady = simulate(program, path, START_REFERENCE, START_SETTLE, f"+dc={START_DC!r}", states=True)
     early_path = os.path.join(work, f"{os.path.basename(program)}.early.txt")
     _, early = simulate(program, early_path, START_SETTLE + WINDOW, 0, f"+dc={START_DC!r}")
     os.remove(path)
@@ -176,7 +210,7 @@ def run_all(cases, steps, work, jobs):
         for case, program in programs.items():
             futures[case, "tone"] = executor.submit(tone_job, program, work)
             for step in steps:
-                futures[case, step] = executor.submit(dc_job, program, work, step)
+                futures[case, step] = executor.submit(dc_job, program, step)
             if case[1] == NOISE:
                 futures[case, "start"] = executor.submit(start_job, program, work)
         try:

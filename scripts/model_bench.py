@@ -55,14 +55,14 @@ def tone_sndr(program, work, vdd):
     return sndr.sndr_db(bits, TONE_BIN, EDGE_BIN)
 
 
-def dc_sweep(program, work, vdd):
+def dc_sweep(program, vdd):
     """Ones in DC_CYCLES for each input step, from -DC_STEPS to +DC_STEPS."""
     steps = list(range(-DC_STEPS, DC_STEPS + 1))
     ones = []
     for step in steps:
-        path = os.path.join(work, "dc.txt")
-        _, bits = loop_sweep.simulate(program, path, DC_CYCLES, DC_SETTLE, [f"+dc={step * DC_STEP!r}", f"+vdd={vdd!r}"])
-        ones.append(int((bits > 0).sum()))
+        stimulus = [f"+dc={step * DC_STEP!r}", f"+vdd={vdd!r}"]
+        figures, _ = loop_sweep.simulate(program, None, DC_CYCLES, DC_SETTLE, stimulus)
+        ones.append(figures["ones"])
     return steps, ones
 
 
@@ -101,12 +101,12 @@ def main():
         print(f"sndr_db = {tone_sndr(program, work, vdd):.2f}")
         print(f"sndr_noise3x_db = {tone_sndr(noisy, work, vdd):.2f}")
 
-        figures, _ = loop_sweep.simulate(program, os.path.join(work, "density.txt"), DC_CYCLES, DC_SETTLE,
-                                         [f"+dc={DENSITY_INPUT!r}", f"+vdd={vdd!r}"])
+        figures, _ = loop_sweep.simulate(program, None, DC_CYCLES, DC_SETTLE,
+                                         [f"+dc={DENSITY_INPUT!r}", f"+vdd={vdd!r}"], states=True)
         print(f"density = {figures['density']:.6f}")
         print(f"v1_rms_mv = {figures['v1_rms_mv']:.4f}")
 
-        steps, ones = dc_sweep(program, work, vdd)
+        steps, ones = dc_sweep(program, vdd)
         print(f"dead_zone_pct = {dead_zone_pct(steps, ones, DC_CYCLES):.3f}")
     except (characterise.CharacteriseError, loop_sweep.RunError, sndr.DataError, BenchError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

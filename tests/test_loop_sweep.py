@@ -7,7 +7,9 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import loop_sweep  # noqa: E402
+import sndr  # noqa: E402
 
+CASES = os.path.join(HERE, "cases")
 FIRST_CUT = {"gain_input": 1.89, "gain_reference": 1.77}
 IDEAL = {"gain_input": 2.0, "gain_reference": 2.0}
 
@@ -46,6 +48,43 @@ def test_window_errors_and_first_within():
 def test_worst_keeps_sign_in_either_order():
     assert loop_sweep.worst(numpy.array([0.5, -2.0, 1.5])) == pytest.approx(-2.0)
     assert loop_sweep.worst(numpy.array([-1.5, 2.0, -0.5])) == pytest.approx(2.0)
+
+
+# PRINTED FIGURES
+
+def model_output():
+    with open(os.path.join(CASES, "model_output.txt")) as handle:
+        return handle.read()
+
+
+def test_printed_figures_are_read():
+    figures = loop_sweep.read_figures(model_output(), 1024, states=True)
+    assert figures["ones"] == 429 and isinstance(figures["ones"], int)
+    assert figures["density"] == pytest.approx(429 / 1024)
+    assert figures["v1_rms_mv"] == pytest.approx(20.8406)
+    assert figures["v2_mean_mv"] == pytest.approx(-1.0551)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("ones = 429\n", ""),
+    ("density = 0.418945312\n", ""),
+    ("ones = 429", "ones = 428"),
+    ("ones = 429", "ones = 429.5"),
+    ("ones = 429", "ones = 2048"),
+    ("v1_rms_mv = 20.8406", "v1_rms_mv = nan?"),
+    ("v1_rms_mv = 20.8406", "v1_rms_mv = nan"),
+    ("v2_rms_mv = 1.2041\n", ""),
+])
+def test_missing_or_garbled_figures_fail(old, new):
+    text = model_output()
+    assert old in text
+    with pytest.raises(loop_sweep.RunError):
+        loop_sweep.read_figures(text.replace(old, new), 1024, states=True)
+
+
+def test_states_are_needed_only_when_asked_for():
+    text = model_output().replace("v2_rms_mv = 1.2041\n", "")
+    assert loop_sweep.read_figures(text, 1024)["ones"] == 429
 
 
 # MODEL IN ICARUS
@@ -89,6 +128,44 @@ def test_noise_is_repeatable_from_its_seed(work):
     other = model_run(work, 0.1, **noisy, seed=5)[1]
     assert numpy.array_equal(first, again)
     assert not numpy.array_equal(first, other)
+
+
+# tests/cases/model_tone_bits.txt and model_dc_figures.txt were written by the testbench and model of
+# commit 726fa5b, which wrote the bit file and summed the states every cycle, run with these
+# parameters and the same arguments as the two tests below.
+REFERENCE = {"p1": 0.9648, "p2": 0.9488, "a": 0.19, "a_full": 0.18, "gain_input": 1.86, "gain_reference": 1.71,
+             "cs2_kick": 0.0146, "offset": 0.00034, "noise": 1e-3, "ktc_noise": 1.1e-5, "leak": 5.5e-6, "seed": 3}
+
+
+def test_tone_repeats_the_reference_stream(work):
+    program = loop_sweep.compile_model(work, REFERENCE)
+    figures, bits = loop_sweep.simulate(program, os.path.join(work, "tone.txt"), 1024, 128,
+                                        ["+dbfs=-6.0", "+bin=5", "+points=1024", "+vdd=0.6"])
+    reference = sndr.read_bits(os.path.join(CASES, "model_tone_bits.txt"), 1024)
+    assert numpy.array_equal(bits, reference)
+    assert figures["ones"] == int((reference > 0).sum())
+
+
+def test_dc_repeats_the_reference_figures(work):
+    program = loop_sweep.compile_model(work, REFERENCE)
+    figures, bits = loop_sweep.simulate(program, None, 1024, 64, ["+dc=-0.15", "+vdd=0.55"], states=True)
+    assert bits is None
+    with open(os.path.join(CASES, "model_dc_figures.txt")) as handle:
+        reference = dict(line.split(" = ") for line in handle.read().splitlines())
+    assert sorted(reference) == sorted(["density", *loop_sweep.STATES])
+    for key, value in reference.items():
+        assert figures[key] == float(value), key
+
+
+def test_count_without_a_bit_file(work, tmp_path, monkeypatch):
+    program = loop_sweep.compile_model(work, {**REFERENCE, "seed": 4})
+    with_file, bits = loop_sweep.simulate(program, os.path.join(work, "bits.txt"), 2048, 64, "+dc=0.1")
+    monkeypatch.chdir(tmp_path)
+    without, none = loop_sweep.simulate(program, None, 2048, 64, "+dc=0.1")
+    assert none is None and with_file["ones"] == without["ones"] == int((bits > 0).sum())
+    assert "v1_rms_mv" not in without
+    assert loop_sweep.simulate(program, None, 2048, 64, "+dc=0.1", states=True)[0]["ones"] == without["ones"]
+    assert os.listdir(tmp_path) == []
 
 
 def test_bench_without_stimulus_fails(work):
