@@ -112,6 +112,9 @@ the RTL and the flow, and every other row is a transistor figure.
 The model's SNDR is lowest at slow, 73.3 dB, 17 dB above the limit, and with three times the
 comparator noise estimate it is 71.0 dB at tt. The model and the transistors give the same
 density at -0.15 full scale at tt (107 ones in 256) and differ by one count at slow and fast.
+The locked agreement row's description names +0.25 full scale. The agreement bench runs at
+-0.15 full scale instead, so that its transistor run is not the modulator bench's run again. At
++0.25 full scale the datasheet's transfer plot puts the transistors 0.005 above the model at tt.
 At fast, the model's leak bound (0.28 mV a cycle from the worst switch's 0.32 nA) is of that
 size: with the tt parameters at 0.65 V, adding 0.26 mV a cycle moves the model's count at this
 input from 107 to 108.

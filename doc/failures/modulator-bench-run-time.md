@@ -112,3 +112,32 @@ edges, about 30 in each period, which the phase logic, the doublers' 28 refresh 
 the comparator make in cascade. A further factor of 3 needs fewer edges a period, that is a
 phase generator and doublers drawn for it, not a solver setting. Anything looser than trtol 25
 needs both faults above understood first.
+
+## Where the time goes, measured again
+A 24-cycle copy of the bench as committed in 726fa5b (the same start, the transient ended at
+103.75 us) was run with `signoff sim` at tt, one thread a run, on a machine otherwise idle:
+
+| run | Newton iterations | accepted points | rejected points | CPU s | CPU s a cycle |
+|---|---|---|---|---|---|
+| as committed, alone | 46,812 | 8,018 | 2,555 | 137.9 | 5.75 |
+| as committed, two runs at once | 46,812 | 8,018 | 2,555 | 137.2 | 5.72 |
+| as committed, eight runs at once | 46,812 | 8,018 | 2,555 | 151.6 to 157.0 | 6.3 to 6.5 |
+| comparator and integrator1 from their schematics | 46,149 | 7,821 | 2,471 | 114.5 | 4.77 |
+| both level shifters left out | 41,087 | 7,244 | 2,159 | 129.9 | 5.41 |
+
+- Eight runs at once cost 10 to 14% more CPU a run than one. The CI run of 3274514 read 9.27 s
+  a cycle at tt, 1.6 times the figure alone, more than its own parallel runs explain, so that CI
+  run shared the machine with other work. Alone, the whole bench would take about 25 CPU minutes
+  at tt, still 2.5 times the aim.
+- The extracted comparator has a device for every finger (78 against 44) and integrator1 has 64
+  capacitors against 6. Together they cost 17% of the CPU and no iterations.
+- The two level shifters (16 of the 385 MOS devices) cause 12% of the Newton iterations, because
+  their contention stage switches slowly and on its own, apart from the other edges. Left out,
+  the run is 6% cheaper.
+- The time points sit in the edge cascades: about 40% in the 100 ns after the rising clock edge
+  and 36% in the 200 ns after the falling one, and 18% are the 50 ns step limit between them.
+
+Each discrete switching event costs some 10 to 15 time points and 50 to 60 Newton iterations,
+and each iteration evaluates every device, so the cost is the device count times the number of
+events in a period (about 32). No single block holds a factor of 2.5. The plan assumed 200 PSP
+devices, and the drawn modulator has 385.
