@@ -39,7 +39,7 @@ all.
 - The gates that set drives sit on set's side of the axis, and those of reset on the other.
 - Packed nets take every other track.
 
-The extraction now gives these loads, 230 fF of wiring in all:
+The extraction then gave these loads, 230 fF of wiring in all:
 
 | nets | extracted |
 |---|---|
@@ -48,9 +48,104 @@ The extraction now gives these loads, 230 fF of wiring in all:
 | xs, xr | 5.4 fF, 5.4 fF |
 | set, reset | 13.4 fF, 12.5 fF |
 
-The comparator bench decides in 135 ns at slow and 23 ns at tt on the extracted netlist. The
-offset search without mismatch reads -0.125 mV at slow, -0.375 mV at tt and -1.125 mV at fast,
-against +0.125 mV for the schematic at fast, so the bench's 1 mV decision still fails at fast.
-The remaining difference is in the logic's coupling to the clocks (set has 0.60 fF to clk and
-0.65 fF to clkb, reset 0.34 fF and 0.42 fF, and setb 0.11 fF more to clkb than resetb), which
-matters most at fast, where the decision takes about as long as the clock edge.
+The comparator bench then decided in 135 ns at slow and 23 ns at tt on the extracted netlist, but
+the offset search without mismatch read -0.125 mV at slow, -0.375 mV at tt and -1.125 mV at fast,
+against +0.125 mV for the schematic at fast. At fast and at fast_wcs (ff, 0.65 V, 70 C) a 1 mV
+input was decided the wrong way, and the bench printed its sentinel.
+
+## Remaining offset at fast
+We first suspected the coupling of set and reset to the clocks, which differed most (0.60 fF and
+0.34 fF to clk). To find the differences that matter, the offset search was run at fast on copies
+of the extracted netlist in which the coupling capacitors of one twin pair were replaced by the
+mean of each capacitor and its twin's image. The search ran over +-4 mV in ten steps, so the
+figures below resolve 8 uV.
+
+| netlist copy | offset at fast |
+|---|---|
+| as extracted | -1.07 mV |
+| no coupling capacitors | 0.00 mV |
+| every twin pair averaged | -0.03 mV |
+| ap, an averaged | -1.14 mV |
+| set, reset to clk and clkb averaged | -1.09 mV |
+| q, qb averaged | -1.34 mV |
+| setb, resetb averaged | 0.00 mV |
+| setb, resetb to clkb averaged | -0.37 mV |
+| setb to set and resetb to reset averaged | -0.63 mV |
+| both of the last two | +0.09 mV |
+
+The whole offset sat on the latch outputs. setb had 0.51 fF to clkb where resetb had 0.40 fF, and
+resetb had 0.17 fF to reset where setb had 0.04 fF to set. The clock coupling of set and reset
+does not move the offset, since the detectors only follow the latch.
+
+Both differences came from the gate channels, where each gate stub runs beside its neighbours'
+stubs:
+- In the PMOS row, xmdsp's setb gate had xmtail1's clkb gate beside it, and xmdrp's resetb gate
+  had xmckp's clk gate. In the NMOS row, xmdsn's setb gate had xmckn's clk gate, and xmdrn's
+  resetb gate had xmqn1's reset gate. The unpaired clock devices came first among each row's
+  outer devices, and the outer devices on the right were not mirrored.
+- setb and resetb hold two tracks in each gate channel, and the stubs to the farther track are
+  one pitch longer. That is resetb in the PMOS channel, beside clk stubs, and setb in the NMOS
+  channel, beside clkb stubs. With the devices reordered alone, this left 0.04 fF more from setb
+  to clkb and 0.04 fF more from resetb to clk, and -0.55 mV at fast.
+
+## Second fix
+- The SR latch and the valid gates are drawn as mirrored pairs outside the detectors (xmqbp1 with
+  xmqp1, xmqbn1 with xmqn1 and so on), and xmtail1, xmckp and xmckn stand at the row ends. Every
+  detector gate now has its twin's neighbour beside it.
+- The gate stubs of setb and resetb both run to the farther of the two tracks, so the twins' stubs
+  are mirror images and differ only in the track that holds their via.
+
+The devices, their sizes and the netlist are unchanged. The block is 30.55 um by 51.04 um
+(1559 um2), against 30.55 um by 51.88 um (1585 um2) before, because the gate channels need fewer
+packed tracks. DRC is clean and LVS matches.
+
+| nets | total | to clk | to clkb | to set, reset |
+|---|---|---|---|---|
+| an, ap before | 15.86, 15.85 fF | 0.03, 0.03 fF | 0.10, 0.10 fF | |
+| an, ap after | 15.78, 15.78 fF | 0.03, 0.03 fF | 0.10, 0.10 fF | |
+| setb, resetb before | 14.57, 14.56 fF | 0.39, 0.39 fF | 0.51, 0.40 fF | 0.04, 0.17 fF |
+| setb, resetb after | 14.59, 14.57 fF | 0.29, 0.28 fF | 0.43, 0.43 fF | 0.30, 0.30 fF |
+| xs, xr before | 5.43, 5.43 fF | 0.04, 0.04 fF | 0.05, 0.05 fF | |
+| xs, xr after | 5.34, 5.33 fF | 0.04, 0.04 fF | 0.05, 0.05 fF | |
+| set, reset before | 13.35, 12.49 fF | 0.60, 0.33 fF | 0.65, 0.42 fF | |
+| set, reset after | 12.89, 12.23 fF | 0.43, 0.22 fF | 0.59, 0.39 fF | |
+| qb, q before | 22.39, 17.77 fF | 0.20, 0.47 fF | 0.50, 0.84 fF | |
+| qb, q after | 16.31, 16.43 fF | 0.98, 0.53 fF | 1.14, 0.57 fF | |
+
+Every coupling of setb and resetb now matches its twin's image within 0.01 fF. set, reset, q and
+qb still differ, but averaging all of their couplings in the extracted netlist moves the offset at
+fast by 0.07 mV only.
+
+## Results
+All figures are on the extracted comparator. The offset search resolves 0.25 mV, so +0.125 mV
+is the closest it reads to zero. The finer search above reads +0.06 mV at fast, +0.02 mV at tt
+and 0.00 mV at slow after the fix, against -1.07 mV, -0.41 mV and -0.13 mV before.
+
+| figure | corner | before | after |
+|---|---|---|---|
+| offset without mismatch | tt | -0.375 mV | +0.125 mV |
+| offset without mismatch | slow | -0.125 mV | +0.125 mV |
+| offset without mismatch | fast | -1.125 mV | +0.125 mV |
+| offset without mismatch | fast_wcs | -1.125 mV | +0.125 mV |
+| 1 mV decision, up and down | tt | 22.8 ns, 21.0 ns | 23.2 ns, 19.3 ns |
+| 1 mV decision, up and down | slow | 135.2 ns, 105.3 ns | 132.8 ns, 104.3 ns |
+| 1 mV decision, up and down | fast | none | 8.6 ns, 7.1 ns |
+| 1 mV decision, up and down | fast_wcs | none | 8.7 ns, 7.2 ns |
+| comparator_weight offset | tt, slow, fast | +0.32, +0.12, +0.98 mV | -0.02, 0.00, -0.07 mV |
+| weight | tt, slow, fast | 0.178, 0.188, 0.160 | 0.176, 0.187, 0.156 |
+| weight_full | tt, slow, fast | 0.173, 0.197, 0.154 | 0.171, 0.195, 0.151 |
+| weight_cm_up | tt, slow, fast | 0.154, 0.131, 0.150 | 0.151, 0.131, 0.146 |
+| weight_cm_down | tt, slow, fast | 0.201, 0.258, 0.170 | 0.200, 0.255, 0.166 |
+| noise | tt, slow, fast | 0.320, 0.296, 0.348 mV | 0.320, 0.296, 0.347 mV |
+| offset sigma, 30 samples | slow | | 2.82 mV, no wrong decision |
+
+The figures come from these commands, after `make layout`:
+
+    signoff run signoff/comparator.toml -j 2
+    signoff sim signoff/bazel.toml comparator --corner tt,slow,fast -j 2
+    signoff sim signoff/crossings/crossings.toml comparator --corner fast_wcs -j 1
+    signoff sim signoff/bazel.toml comparator_mismatch --corner tt,slow,fast --samples 0 -j 2
+    signoff sim signoff/crossings/crossings.toml comparator_mismatch --corner fast_wcs --samples 0 -j 1
+    signoff sim signoff/bazel.toml comparator_weight --corner tt,slow,fast -j 2
+    signoff sim signoff/bazel.toml comparator_noise --corner tt,slow,fast -j 2
+    signoff sim signoff/bazel.toml comparator_mismatch --corner slow --samples 30 -j 2
