@@ -5,8 +5,10 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * CLOCK
-* One phase-1 pulse from 2 us. Each search step is a fresh run up to the end of that pulse.
-vclock clksrc 0 pulse(0 {vdd} 2u 5n 5n 1.94813u 23.4375u)
+* One phase-1 pulse from 200 ns. Each search step is a fresh run from an operating point that
+* already holds the inputs and the reset latch at rest, so a longer wait before the edge would
+* change nothing. The search checks that the inputs stay put until the edge.
+vclock clksrc 0 pulse(0 {vdd} 0.2u 5n 5n 1.94813u 23.4375u)
 rclock clksrc clk 1k
 
 * INPUTS
@@ -53,6 +55,13 @@ xcwvalid valid vss cparasitic c=5f
 
 .ic v(q)=0 v(qb)={vdd}
 .option abstol=1e-10
+
+* OPERATING POINT
+* Every operating point of this bench fails the direct Newton iteration after 100 iterations and
+* then converges by gmin stepping. noopiter starts with gmin stepping, about 100 iterations less
+* a step.
+.option noopiter
+
 .csparam vsupply = {vdd}
 .csparam cm1_offset = {cm1}
 .csparam cm2_offset = {cm2}
@@ -85,28 +94,76 @@ let base1 = vsupply/4 + cm1_offset
 let base2 = vsupply/4 + cm2_offset
 
 * TRIP SEARCH
-* Bisection between -100 and +100 mV, 12 steps to 0.05 mV. A trip at either end of the range
-* marks the case as failed.
+* Bisection between -100 and +100 mV to cells of 0.05 mV (200 mV over 4096). After the first
+* step at 0 the search tries 6.25, 12.5, 25 and 50 mV on that side before it halves. Each bracket
+* found this way is one that plain bisection also reaches, so the trip is unchanged, and a trip
+* within 6.25 mV takes 9 steps instead of 12. A trip in the end cell of either side marks the
+* case as failed.
+let cell = 0.2/4096
+let edge = 0.2u
+let drift = 0
+let late_steps = 0
 let case = 0
 while case < case_count
   let low = -0.1
   let high = 0.1
+  let reach = 0.1/16
   let cm1 = base1 + v1_shift[case]
   let in1p_level = cm1 + v1_diff[case]/2
   let in1n_level = cm1 - v1_diff[case]/2
   alter vin1p dc = in1p_level
   alter vin1n dc = in1n_level
   let step = 0
-  while step < 12
+  while high - low > 1.5*cell
     let middle = (low + high)/2
+    if step > 0 and reach < 0.09
+      if low > -0.0001 and high > 0.0999
+        let middle = reach
+        let reach = 2*reach
+      end
+      if high < 0.0001 and low < -0.0999
+        let middle = -reach
+        let reach = 2*reach
+      end
+    end
     let in2p_level = base2 + middle/2
     let in2n_level = base2 - middle/2
     alter vin2p dc = in2p_level
     alter vin2n dc = in2n_level
+
+    * DECISION
+    * A first run to 0.8 us past the edge. Once valid is high and q sits at a rail, the latch
+    * holds its decision until the clock falls, so q is read there. A latch still resolving gets
+    * a second run to the end of phase 1, 1.9 us past the edge. Both runs last at least 1 us and
+    * so start with the same first step, because a smaller one turned a decision a few microvolts
+    * from its trip.
     destroy all
-    tran 10n 3.95u
+    tran 10n 1u
+    let idle = time lt edge
+    let moved = vecmax(abs(v(in2p) - v(in2p)[0])*idle)
+    let moved = moved + vecmax(abs(v(in2n) - v(in2n)[0])*idle)
+    let moved = moved + vecmax(abs(v(in1p) - v(in1p)[0])*idle)
+    let moved = moved + vecmax(abs(v(in1n) - v(in1n)[0])*idle)
+    if moved > drift
+      let drift = moved
+    end
+    let tail = time gt 0.93u
+    let valid_min = vecmin(v(valid) + vsupply*(1 - tail))
+    let q_min = vecmin(v(q) + vsupply*(1 - tail))
+    let q_max = vecmax(v(q) - vsupply*(1 - tail))
+    let decided = 0
+    if valid_min > 0.9*vsupply and (q_min > 0.9*vsupply or q_max < 0.1*vsupply)
+      let decided = 1
+    end
+    set read_time = 0.95u
+    if decided < 1
+      let late_steps = late_steps + 1
+      destroy all
+      tran 10n 2.15u
+      set read_time = 2.1u
+    end
     let qread = 0
-    meas tran qread find v(q) at=3.9u
+    meas tran qread find v(q) at=$read_time
     if qread > threshold
       let high = middle
     else
@@ -119,6 +176,15 @@ while case < case_count
     let trip[case] = 1
   end
   let case = case + 1
+end
+
+* INPUT DRIFT BEFORE THE EDGE
+* The four inputs together must move less than 1 uV from their operating point before the clock
+* edge, a fiftieth of a cell. Any more voids every case.
+setplot const
+let input_drift_uv = 1e6*drift
+if drift > 1e-6
+  let trip[0] = 1
 end
 
 * WEIGHTS
@@ -144,6 +210,7 @@ if failed > 0
 end
 let trip_mv = 1e3*trip
 print trip_mv
+print input_drift_uv late_steps
 print weight weight_full offset_mv
 if case_count gt 7
   print weight_cm_up weight_cm_down
