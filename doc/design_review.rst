@@ -315,3 +315,23 @@ agreement bench at tt during this work, on the extracted integrator1 and compara
      - valid stays low for the first three words after the synchronised release
      - decimator bench: ``decimator_reset`` and a second decimator fed the inverted stream
        before the release, whose words must equal the first one's
+   * - 22
+     - The drawn comparator's latch outputs were coupled unequally by their gate stubs: setb
+       had 0.51 fF to clkb where resetb had 0.40 fF, and resetb 0.17 fF to reset where setb
+       had 0.04 fF to set. The extracted comparator read -1.1 mV of offset at fast and made no
+       1 mV decision at ff, 0.65 V, 70 C with wcs passives.
+     - misses a row at a crossing
+     - the SR latch and valid devices drawn as mirrored pairs, the clock devices at the row
+       ends, and equal stubs for setb and resetb
+     - ``make crossings`` (comparator at fast_wcs); comparator_weight ``offset_mv`` at every
+       corner
+   * - 23
+     - A Cs that sampled refn floats between the fall of ph1e and the fall of ph1, so the
+       input switch's charge kicks both its plates about 30 mV below ground while the refp
+       PMOS on that plate is held off near 2 vdd: 1.3201 V gate to drain at ff, 0.65 V, 0 C
+       with wcs passives.
+     - misses a row at a crossing
+     - the dacpp and dacpn doublers take 6 um precharge devices, whose channel loads the high
+       pump node, so the refp gates are held a few percent under 2 vdd
+     - row ``gate_stress`` at fast and 0 C; ``make crossings`` at fast_wcs and 0 C; row
+       ``held_refp_gate``
