@@ -62,22 +62,10 @@ xcwvalid valid vss cparasitic c=5f
 * stopped with "timestep too small" on clk at a latch or doubler edge.
 .option abstol=1e-10
 
-* OPERATING POINT
-* Every operating point of this bench fails the direct Newton iteration after 100 iterations and
-* then converges by gmin stepping. noopiter starts with gmin stepping, about 100 iterations less
-* a run.
-.option noopiter
-
 .control
 set num_threads=1
-save v(vdd) v(clk) v(q) v(valid) v(in2p) v(in2n) v(in1p) v(in1n)
-
-* DECISIONS AT 50 MV
-* The step limit is 100 ns, 20 steps a time constant of the input while it settles between the
-* pulses. Within 100 ns of each clock edge the truncation error keeps every step under 10 ns in
-* any case. The slower decisions at slow take a few steps of up to 15 ns after that, which moves
-* decision_ns by up to 0.7 ns against a 10 ns limit for the whole run.
-tran 10n 51u 0 100n
+save v(vdd) v(clk) v(q)
+tran 10n 51u
 
 let vsupply = v(vdd)[0]
 let vh = 0.5*vsupply
@@ -133,79 +121,24 @@ end
 print decision_pos_ns decision_neg_ns decision_ns
 
 * OFFSET SEARCH
-* Bisection on the summing input between -64 and +64 mV to cells of 0.25 mV (128 mV over 512).
-* After the first step at 0 the search tries 4, 8, 16 and 32 mV on that side before it halves.
-* Each bracket found this way is one that plain bisection also reaches, so the offset is
-* unchanged, and an offset within 4 mV takes 6 steps instead of 9. The pwl sources sit at -50 mV
-* until 5u, which the search sources cancel. The search state lives in the const plot because
-* each step replaces the transient plot.
+* Bisection on the summing input between -64 and +64 mV, one pulse a step, 9 steps to 0.25 mV.
+* The pwl sources sit at -50 mV until 5u, which the search sources cancel. The search state
+* lives in the const plot because each step replaces the transient plot.
 set vhalf = $&vh
-set vfull = $&vsupply
-
-* The search moves the clock edge to 200 ns. Each step is a fresh run from an operating point that
-* already holds the inputs and the reset latch at rest, so a longer wait before the edge would
-* change nothing. The search checks that the inputs stay put until the edge.
-alter @vclock[pulse] = [ 0 $vfull 0.2u 5n 5n 1.94813u 23.4375u ]
 setplot const
 let threshold = $vhalf
-let supply = $vfull
-let cell = 0.128/512
-let edge = 0.2u
-let drift = 0
-let late_steps = 0
 let low = -0.064
 let high = 0.064
-let reach = 0.064/16
 let step = 0
-while high - low > 1.5*cell
+while step < 9
   let middle = (low + high)/2
-  if step > 0 and reach < 0.06
-    if low > -0.0001 and high > 0.0639
-      let middle = reach
-      let reach = 2*reach
-    end
-    if high < 0.0001 and low < -0.0639
-      let middle = -reach
-      let reach = 2*reach
-    end
-  end
   let shift = 0.025 + middle/2
   alter vsearchp dc = shift
   alter vsearchn dc = -shift
-
-  * DECISION
-  * A first run to 0.8 us past the edge. Once valid is high and q sits at a rail, the latch holds
-  * its decision until the clock falls, so q is read there. A latch still resolving gets a second
-  * run to the end of phase 1, 1.9 us past the edge. Both runs last at least 1 us and so start
-  * with the same first step, because a smaller one turned a decision a few microvolts from its
-  * trip.
   destroy all
-  tran 10n 1u
-  let idle = time lt edge
-  let moved = vecmax(abs(v(in2p) - v(in2p)[0])*idle)
-  let moved = moved + vecmax(abs(v(in2n) - v(in2n)[0])*idle)
-  let moved = moved + vecmax(abs(v(in1p) - v(in1p)[0])*idle)
-  let moved = moved + vecmax(abs(v(in1n) - v(in1n)[0])*idle)
-  if moved > drift
-    let drift = moved
-  end
-  let tail = time gt 0.93u
-  let valid_min = vecmin(v(valid) + supply*(1 - tail))
-  let q_min = vecmin(v(q) + supply*(1 - tail))
-  let q_max = vecmax(v(q) - supply*(1 - tail))
-  let decided = 0
-  if valid_min > 0.9*supply and (q_min > 0.9*supply or q_max < 0.1*supply)
-    let decided = 1
-  end
-  set read_time = 0.95u
-  if decided < 1
-    let late_steps = late_steps + 1
-    destroy all
-    tran 10n 2.15u
-    set read_time = 2.1u
-  end
+  tran 10n 3.95u
   let qread = 0
-  meas tran qread find v(q) at=$read_time
+  meas tran qread find v(q) at=3.9u
   if qread > threshold
     let high = middle
   else
@@ -213,20 +146,10 @@ while high - low > 1.5*cell
   end
   let step = step + 1
 end
-setplot const
 let offset_mv = (low + high)/2*1e3
 if low < -0.0639 or high > 0.0639
   let offset_mv = 1e3
 end
-
-* INPUT DRIFT BEFORE THE EDGE
-* The four inputs together must move less than 1 uV from their operating point before the clock
-* edge, under a hundredth of a cell. Any more voids the offset.
-let input_drift_uv = 1e6*drift
-if drift > 1e-6
-  let offset_mv = 1e3
-end
-print input_drift_uv late_steps
 print offset_mv
 .endc
 
