@@ -16,11 +16,6 @@ vvcm vcm_src 0 pwl(0 0 10u {vdd/4})
 rrefp refp_src refp 1k
 rrefn refn_src refn 1k
 rvcm vcm_src vcm 1k
-* refp and refn are decoupled by 10 pF, as at a reference pin. With 1 kOhm into their 5 fF of
-* wire alone, a time constant of 5 ps, the runs at slow and fast stopped with "timestep too
-* small" on refp at a clock edge.
-cdecouplep refp 0 10p
-cdecouplen refn 0 10p
 
 * INPUT, +0.25 FULL SCALE AT A vdd/2 COMMON MODE
 .param dc = 0.25
