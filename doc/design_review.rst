@@ -331,7 +331,8 @@ agreement bench at tt during this work, on the extracted integrator1 and compara
        PMOS on that plate is held off near 2 vdd: 1.3201 V gate to drain at ff, 0.65 V, 0 C
        with wcs passives.
      - misses a row at a crossing
-     - the dacpp and dacpn doublers take 6 um precharge devices, whose channel loads the high
-       pump node, so the refp gates are held a few percent under 2 vdd
-     - row ``gate_stress`` at fast and 0 C; ``make crossings`` at fast_wcs and 0 C; row
-       ``held_refp_gate``
+     - open: 6 um precharge devices in the dacpp and dacpn doublers held the refp gates a few
+       percent under 2 vdd (1.3086 V), but three of six transistor runs of the whole modulator
+       then stopped with "timestep too small" on refp, and they were withdrawn
+     - row ``gate_stress`` at fast and 0 C; ``make crossings`` at fast_wcs and 0 C;
+       ``crossing_gate_stress`` in ``signoff/pending``

@@ -332,5 +332,6 @@ Every row not met and every part of the specification not built yet is listed in
 `signoff/pending` with its reason. Every row of the specification now runs and is met. The
 modulator and agreement benches and the CI run are over their CPU budgets, and no planted
 fault reaches comparator_mismatch_errors. Outside CI, `make crossings` with the drawn blocks
-meets every row at the four crossings (commit 873ec26). The note Crossings of the
-specification's ranges has the table.
+misses gate_stress at ff, 0.65 V, 0 C with wcs passives (1.3201 V against 1.32 V). A mend in
+the refp doublers was withdrawn because transistor runs of the whole modulator then stopped on
+refp. The note Crossings of the specification's ranges has the table.

@@ -20,22 +20,26 @@ corner, so 0.55 V with 1.32 V logic and 0.65 V with 1.08 V are in CI as well (sl
 
 `make crossings` was run on commit 873ec26, with integrator1 and the comparator simulated from
 their extracted layouts (`signoff sim` of the same benches on signoff/crossings/crossings.toml,
-without mismatch samples, -j 2, about 23 minutes of wall time). Every row was met. The Status
-column is signoff's own wording, which names the schematic because the other blocks are not
-drawn.
+without mismatch samples, -j 2, about 23 minutes of wall time). Every row was met in that
+run. The Status column is signoff's own wording, which names the schematic because the other
+blocks are not drawn.
 
-The run on commit 050afd5 had missed two rows at fast_wcs, and both were mended:
+The run on commit 050afd5 had missed two rows at fast_wcs:
 - comparator_decision: no decision for a 1 mV overdrive at 70 C, because the extracted
   comparator had -1.1 mV of systematic offset at fast. Its latch twins now face twin gates
   (the note Extracted comparator missed the 1 mV decision), and the decision takes 8.65 ns there.
 - gate_stress: 1.3201 V against 1.32 V at 0 C, at a refp PMOS whose plate is kicked below
-  ground while its gate is held near 2 vdd. The refp doublers now hold their gates a few percent
-  lower (the note Refp switch gate over the limit while its plate is kicked below ground), and
-  the worst device reads 1.3086 V.
+  ground while its gate is held near 2 vdd. The run below had the refp doublers' 6 um precharge
+  devices, which gave 1.3086 V. They were withdrawn in commit 286b19d, because transistor runs of
+  the whole modulator then stopped on refp (the note Refp switch gate over the limit while its
+  plate is kicked below ground). The doublers are again those of the run on commit 050afd5, so
+  gate_stress is missed at fast_wcs (1.3201 V) and listed in `signoff/pending`.
 
-The thinnest margins are now gate_stress (11.4 mV at fast_wcs and 0 C), the doublers' level
-at fast_hot_low (1.7129 against 1.7) and the held refp gate at fast_hot_low (1.755 against
-1.7).
+In the table below, the rows of the comparator benches and the integrator and level shifter
+rows hold for the present design. The doubler, switch leakage and gate stress rows are those of
+the withdrawn refp doublers. For the present doublers they are the figures of the run on commit
+050afd5: gate_stress 1.3201 V, doubler_peak 1.2908 V, the held refp gate 1.7878 and the
+doublers' level 1.7127, the last two at fast_hot_low.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

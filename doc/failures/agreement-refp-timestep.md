@@ -1,4 +1,4 @@
-# Agreement runs stopped on refp
+# Transistor runs stopped on refp
 
 ## What failed
 The CI run of commit 640693f stopped the agreement bench's transistor run at slow (764.1 us) and
@@ -7,15 +7,13 @@ node refp". The modulator bench, the same deck at +0.25 full scale, ran through 
 The same CI run stopped one of the 30 mismatch samples of the comparator_mismatch bench at slow
 on node clk, 160 ns after the clock edge of an offset search step.
 
-## Cause
-refp and refn reached the modulator through 1 kOhm with 5 fF of wire as their only capacitance,
-a time constant of 5 ps. We take it that the refp switches' gates couple into that node at the
-doublers' edges and that the solver cut its step to follow it until it gave up. Which edge does so is chaotic: the
-run at fast failed with the refp doublers' 6 um precharge devices (commit 873ec26) and ran past
-130 us with 0.35 um, and none of the runs before that commit stopped.
-
-A copy of the agreement deck at fast, stopped at 130 us (ngspice on the deck that the CI run
-wrote, with the sign-off run's model files):
+## What was tried
+Commit 873ec26 had given the refp doublers 6 um precharge devices (the note Refp switch gate over
+the limit while its plate is kicked below ground), and none of the runs before it stopped on
+refp. refp and refn reach the modulator through 1 kOhm, with 5 fF of wire as their only
+capacitance, a time constant of 5 ps, so decoupling was tried first. A copy of the agreement deck
+at fast, stopped at 130 us (ngspice on the deck that the CI run wrote, with the sign-off run's
+model files):
 
 | refp and refn | refp doublers' precharge | result |
 |---|---|---|
@@ -23,12 +21,15 @@ wrote, with the sign-off run's model files):
 | 1 kOhm | 0.35 um | ran to 130 us |
 | 1 kOhm with 10 pF to ground | 6 um | ran to 130 us |
 
-The mismatch sample failed in the deck whose search steps start their clock edge at 200 ns
-(commit 7cc515c). The earlier deck, with the edge at 2 us, had run all 30 samples at slow with
-the present comparator layout.
+With 10 pF on refp and refn (commit a4e1a90), the CI run then stopped the modulator bench at
+slow at 568.8 us, 0.22 us after a rising clock edge, again on refp. So the node's time constant
+was not the cause, or not the only one, and the cause is not isolated.
 
 ## Fix
-bench/modulator.sp decouples refp and refn by 10 pF each, as at a reference pin, which makes
-their time constant 10 ns. The comparator_mismatch bench is back to the deck of commit 726fa5b,
-so its shorter search is not kept; the comparator_weight bench keeps its shorter search, which
-ran at every corner.
+The 6 um precharge devices were withdrawn together with the decoupling (commit 286b19d). The
+doublers and the modulator bench are the same as in commit 3274514, whose CI run ended every
+transistor run.
+
+The comparator_mismatch bench is back to the deck of commit 726fa5b, whose 30 samples at slow
+had run with the present comparator layout, so its shorter search (commit 7cc515c) is not kept.
+The comparator_weight bench keeps its shorter search, which ran at every corner.

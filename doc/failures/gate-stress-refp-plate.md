@@ -95,3 +95,13 @@ signoff sim signoff/crossings/crossings.toml doubler switch_leakage --corner fas
 signoff sim signoff/bazel.toml doubler --corner slow -j 2
 signoff sim signoff/bazel.toml integrator --corner slow -j 1
 ```
+
+## Withdrawn
+The 6 um precharge devices were taken out again in commit 286b19d. In the CI runs of commits
+640693f and a4e1a90, three of the six transistor runs of the whole modulator stopped with
+"timestep too small" on refp: the agreement runs at slow and at fast, and then, with refp and
+refn decoupled by 10 pF, the modulator bench at slow (the note Transistor runs stopped on refp).
+A copy of the agreement run at fast ran past its failing edge with 0.35 um. The refp doublers
+are back to 0.35 um, so gate_stress at ff, 0.65 V, 0 C with wcs passives is missed again
+(1.3201 V), and the row is listed in `signoff/pending`. A mend must hold the refp gates lower
+without the runs stopping, or cut the plate's kick.
