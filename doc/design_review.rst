@@ -321,10 +321,11 @@ agreement bench at tt during this work, on the extracted integrator1 and compara
        had 0.04 fF to set. The extracted comparator read -1.1 mV of offset at fast and made no
        1 mV decision at ff, 0.65 V, 70 C with wcs passives.
      - misses a row at a crossing
-     - the SR latch and valid devices drawn as mirrored pairs, the clock devices at the row
-       ends, and equal stubs for setb and resetb
-     - ``make crossings`` (comparator at fast_wcs); comparator_weight ``offset_mv`` at every
-       corner
+     - open: the SR latch and valid devices drawn as mirrored pairs, the clock devices at the
+       row ends and equal stubs for setb and resetb gave +0.125 mV, but were withdrawn when CI
+       runs of the whole modulator stopped on refp
+     - ``make crossings`` (comparator at fast_wcs); ``crossing_comparator_decision`` in
+       ``signoff/pending``
    * - 23
      - A Cs that sampled refn floats between the fall of ph1e and the fall of ph1, so the
        input switch's charge kicks both its plates about 30 mV below ground while the refp

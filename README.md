@@ -134,12 +134,12 @@ The decimator flow's worst hold slack, 0.12 ns at fast, is the removal check fro
 synchroniser's output to an integrator flip-flop (the flow's final report), a path on one
 clock edge. The bit's own hold check lies half a period away.
 
-The extracted comparator's offset without mismatch reads +0.125 mV at tt, slow, fast and at
-the crossing fast_wcs, the step of the offset search next to zero (`signoff sim
-signoff/bazel.toml comparator_mismatch --samples 0` on commit 5d3d28b). It was -1.1 mV at fast
-before the latch's twin gates were mirrored (the note Extracted comparator missed the 1 mV
-decision), and the 1 mV decision failed at fast then. The model carries the offset that the
-weight deck measures at each corner.
+The extracted comparator has a systematic offset of -1.1 mV at fast, so its 1 mV decision
+fails at fast. The comparator_decision row runs at slow, where it holds, and the offset lies
+within the 8 mV budget. The model carries the offset that the weight deck measures at each
+corner. A layout with the latch twins mirrored removed the offset (+0.125 mV at every corner,
+the search's step next to zero) but was withdrawn, because CI runs of the whole modulator then
+stopped on refp (the note Transistor runs stopped on refp).
 
 ## Drawn blocks
 
@@ -332,6 +332,8 @@ Every row not met and every part of the specification not built yet is listed in
 `signoff/pending` with its reason. Every row of the specification now runs and is met. The
 modulator and agreement benches and the CI run are over their CPU budgets, and no planted
 fault reaches comparator_mismatch_errors. Outside CI, `make crossings` with the drawn blocks
-misses gate_stress at ff, 0.65 V, 0 C with wcs passives (1.3201 V against 1.32 V). A mend in
-the refp doublers was withdrawn because transistor runs of the whole modulator then stopped on
-refp. The note Crossings of the specification's ranges has the table.
+misses two rows at ff, 0.65 V with wcs passives: the extracted comparator's 1 mV decision at
+70 C and gate_stress at 0 C (1.3201 V against 1.32 V). A mend of each, in the comparator layout
+and in the refp doublers, met both rows and was withdrawn, because CI runs of the whole modulator
+then stopped with "timestep too small" on refp. The note Crossings of the specification's ranges
+has the table.

@@ -18,47 +18,54 @@ corner, so 0.55 V with 1.32 V logic and 0.65 V with 1.08 V are in CI as well (sl
 
 ## With the drawn blocks
 
-`make crossings` was run on commit 873ec26, with integrator1 and the comparator simulated from
-their extracted layouts (`signoff sim` of the same benches on signoff/crossings/crossings.toml,
-without mismatch samples, -j 2, about 23 minutes of wall time). Every row was met in that
-run. The Status column is signoff's own wording, which names the schematic because the other
-blocks are not drawn.
+`make crossings` was run again on commit 050afd5, with integrator1 and the comparator simulated
+from their extracted layouts (`signoff sim` of the same benches on
+signoff/crossings/crossings.toml, without mismatch samples, -j 2, about 20 minutes of wall
+time). Two rows were missed, both at fast_wcs (ff at 0.65 V with wcs resistors and capacitors):
+- comparator_decision: no decision within the run (printed as 10000 ns) for a 1 mV overdrive at
+  70 C. The extracted comparator's systematic offset at fast (-1.1 mV in the CI runs) exceeds
+  the overdrive. The row is set at slow, where it holds (135.2 ns), and the offset is within
+  the 8 mV budget, but a 1 mV input is not decided in its own direction at fast_wcs.
+- gate_stress: 1.3201 V against 1.32 V at 0 C, 0.1 mV over. At fast with bcs passives the CI
+  run reads 1.3189 V. The margin was already the thinnest of the design.
 
-The run on commit 050afd5 had missed two rows at fast_wcs:
-- comparator_decision: no decision for a 1 mV overdrive at 70 C, because the extracted
-  comparator had -1.1 mV of systematic offset at fast. Its latch twins now face twin gates
-  (the note Extracted comparator missed the 1 mV decision), and the decision takes 8.65 ns there.
-- gate_stress: 1.3201 V against 1.32 V at 0 C, at a refp PMOS whose plate is kicked below
-  ground while its gate is held near 2 vdd. The run below had the refp doublers' 6 um precharge
-  devices, which gave 1.3086 V. They were withdrawn in commit 286b19d, because transistor runs of
-  the whole modulator then stopped on refp (the note Refp switch gate over the limit while its
-  plate is kicked below ground). The doublers are again those of the run on commit 050afd5, so
-  gate_stress is missed at fast_wcs (1.3201 V) and listed in `signoff/pending`.
-
-In the table below, the rows of the comparator benches and the integrator and level shifter
-rows hold for the present design. The doubler, switch leakage and gate stress rows are those of
-the withdrawn refp doublers. For the present doublers they are the figures of the run on commit
-050afd5: gate_stress 1.3201 V, doubler_peak 1.2908 V, the held refp gate 1.7878 and the
-doublers' level 1.7127, the last two at fast_hot_low.
+Neither is mended yet. Both are listed in `signoff/pending` (crossing_comparator_decision,
+crossing_gate_stress). Every other row was met. The Status column is signoff's own wording,
+which names the schematic because the other blocks are not drawn.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transistors, extracted comparator: rail-to-rail decision for a 1 mV overdrive | at most 200 | 132.83 | ns | slow | 8.65 | 132.83 | met on the schematic |
-| transistors, peak boosted gate voltage | at most 1.32 | 1.271 | V | fast_wcs temp=0 | 1.0799 | 1.271 | met on the schematic |
+| transistors, extracted comparator: rail-to-rail decision for a 1 mV overdrive | at most 200 | 10000 | ns | fast_wcs | 14.07 | 10000 | missed on the schematic |
+| transistors, peak boosted gate voltage | at most 1.32 | 1.2908 | V | fast_wcs temp=0 | 1.0917 | 1.2908 | met on the schematic |
 | transistors, clock cycles after the supply ramp until every boosted gate first reaches 1.7 times the supply | at most 8 | 2 | cycles | slow | 2 | 2 | met on the schematic |
-| transistors, worst off-leakage of the booster-driven switches, each in the orientation it sees | at most 0.5 | 0.3165 | nA | fast_wcs | 6.9239e-05 | 0.3165 | met on the schematic |
-| transistors: weight a of the v1 pair against the v2 pair, 20 mV of v1, both inputs 20 mV above vcm | at least 0.15, at most 0.25 | 0.15625 |  | fast_wcs | 0.15625 | 0.18799 | met on the schematic |
-| transistors: weight a at 90 mV of v1, the swing that the modulator shows | at least 0.12, at most 0.34 | 0.15001 |  | fast_wcs | 0.15001 | 0.19613 | met on the schematic |
-| transistors: weight a with v1's common mode 15 mV above v2's | at least 0.12 | 0.13062 |  | slow | 0.13062 | 0.15015 | met on the schematic |
-| transistors: weight a with v1's common mode 15 mV below v2's | at most 0.34 | 0.25757 |  | slow_bcs | 0.16479 | 0.25757 | met on the schematic |
+| transistors, worst off-leakage of the booster-driven switches, each in the orientation it sees | at most 0.5 | 0.3165 | nA | fast_wcs | 7.4184e-05 | 0.3165 | met on the schematic |
+| transistors: weight a of the v1 pair against the v2 pair, 20 mV of v1, both inputs 20 mV above vcm | at least 0.15, at most 0.25 | 0.15991 |  | fast_wcs | 0.15991 | 0.18921 | met on the schematic |
+| transistors: weight a at 90 mV of v1, the swing that the modulator shows | at least 0.12, at most 0.34 | 0.15354 |  | fast_wcs | 0.15354 | 0.19775 | met on the schematic |
+| transistors: weight a with v1's common mode 15 mV above v2's | at least 0.12 | 0.13062 |  | slow | 0.13062 | 0.15381 | met on the schematic |
+| transistors: weight a with v1's common mode 15 mV below v2's | at most 0.34 | 0.25879 |  | slow_bcs | 0.16846 | 0.25879 | met on the schematic |
 | transistors, estimate: comparator noise at the summing input, .noise density weighted by the preamplifier's integration window | at most 1 | 0.3611 | mV | fast_hot_low | 0.2963 | 0.3611 | met on the schematic |
-| transistors: every doubler's boosted level at the end of its phase, over the supply, at every corner | at least 1.7 | 1.7129 |  | fast_hot_low | 1.7129 | 1.8037 | met on the schematic |
+| transistors: every doubler's boosted level at the end of its phase, over the supply, at every corner | at least 1.7 | 1.7127 |  | fast_hot_low | 1.7127 | 1.8039 | met on the schematic |
 | transistors: level shifter delay into a decimator flip-flop, at both ends of the logic supply | at most 100 | 7.7472 | ns | slow vdd_logic=1.08 | 3.3118 | 7.7472 | met on the schematic |
 | transistors: refp plate error at the fall of ph1e, 7 DAC time constants at 0.55 V | at most 0.5 | 0.0056659 | mV | fast_hot_low | 0.0025557 | 0.0056659 | met on the schematic |
-| transistors: worst gate-to-terminal voltage of every device in the phases, doublers and integrators at +-0.5 full scale | at most 1.32 | 1.3086 | V | fast_wcs temp=0 | 1.2048 | 1.3086 | met on the schematic |
-| transistors: lowest voltage of integrator1's stack middle nodes at +-0.5 full scale, so no switch there conducts forward | at least 0 | 48.578 | mV | fast_wcs temp=0 | 48.578 | 80.732 | met on the schematic |
-| transistors: refp switch gate held off by its doubler for 40 cycles with full load, lowest level in the last cycle over the supply | at least 1.7 | 1.755 |  | fast_hot_low | 1.755 | 1.9104 | met on the schematic |
+| transistors: worst gate-to-terminal voltage of every device in the phases, doublers and integrators at +-0.5 full scale | at most 1.32 | 1.3201 | V | fast_wcs temp=0 | 1.2048 | 1.3201 | missed on the schematic |
+| transistors: lowest voltage of integrator1's stack middle nodes at +-0.5 full scale, so no switch there conducts forward | at least 0 | 48.385 | mV | fast_wcs temp=0 | 48.385 | 80.593 | met on the schematic |
+| transistors: refp switch gate held off by its doubler for 40 cycles with full load, lowest level in the last cycle over the supply | at least 1.7 | 1.7878 |  | fast_hot_low | 1.7878 | 1.9216 | met on the schematic |
 | transistors: time during which phase 2 is on while a DAC switch is still on | at most 0 | 0 | ns | slow | 0 | 0 | met on the schematic |
+
+## Mends tried and withdrawn
+
+Both rows missed at fast_wcs were mended once, and `make crossings` on commit 873ec26 met every
+row at the four crossings (comparator_decision 8.65 ns at fast_wcs, gate_stress 1.3086 V):
+- the comparator layout with its latch twins mirrored (commit 5d3d28b, the note Extracted
+  comparator missed the 1 mV decision), which read +0.125 mV of offset without mismatch at every
+  corner;
+- 6 um precharge devices in the refp doublers (commit 873ec26, the note Refp switch gate over the
+  limit while its plate is kicked below ground).
+
+With them, the CI runs of commits 640693f, a4e1a90 and 286b19d each stopped a transistor run of
+the whole modulator with "timestep too small" on refp (the note Transistor runs stopped on
+refp), so both were withdrawn (commits 286b19d and 609564d). The blocks are again those of the
+runs above, and the two rows are listed in `signoff/pending`.
 
 ## Before the blocks were drawn
 

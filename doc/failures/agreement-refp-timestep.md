@@ -26,10 +26,16 @@ slow at 568.8 us, 0.22 us after a rising clock edge, again on refp. So the node'
 was not the cause, or not the only one, and the cause is not isolated.
 
 ## Fix
-The 6 um precharge devices were withdrawn together with the decoupling (commit 286b19d). The
-doublers and the modulator bench are the same as in commit 3274514, whose CI run ended every
-transistor run.
+The 6 um precharge devices were withdrawn together with the decoupling (commit 286b19d), which
+brought the doublers and the modulator bench back to commit 3274514. The CI run of 286b19d then
+stopped the modulator bench at slow at 541.5 us, 0.24 us after a rising clock edge, on refp
+again. The failures at slow all fall 0.22 to 0.24 us after a rising edge, about when the refp
+switches close after a decision. The only other change to the transistor runs since 3274514, the
+comparator layout of commit 5d3d28b, was withdrawn as well (commit 609564d), which makes every
+transistor run the same as in the CI run of 3274514, which ended all of them. The cause of the
+stops is not isolated: we take it that the decision's new timing put the refp switches' closing
+next to another edge, but this was not checked.
 
 The comparator_mismatch bench is back to the deck of commit 726fa5b, whose 30 samples at slow
-had run with the present comparator layout, so its shorter search (commit 7cc515c) is not kept.
+had run with the mirrored comparator layout, so its shorter search (commit 7cc515c) is not kept.
 The comparator_weight bench keeps its shorter search, which ran at every corner.

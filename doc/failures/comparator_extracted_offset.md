@@ -149,3 +149,12 @@ The figures come from these commands, after `make layout`:
     signoff sim signoff/bazel.toml comparator_weight --corner tt,slow,fast -j 2
     signoff sim signoff/bazel.toml comparator_noise --corner tt,slow,fast -j 2
     signoff sim signoff/bazel.toml comparator_mismatch --corner slow --samples 30 -j 2
+
+## Withdrawn
+The second fix was taken out again in commit 609564d. In the CI runs of commits 640693f,
+a4e1a90 and 286b19d, transistor runs of the whole modulator stopped with "timestep too small" on
+refp (the note Transistor runs stopped on refp), the last one after the other change made since
+the last complete CI run, the refp doublers' precharge devices, had been withdrawn. The layout
+is again the first fix above, with -1.1 mV at fast, and the 1 mV decision at fast_wcs is listed
+in `signoff/pending`. The cause of the stops is not isolated, so it is not known that the
+layout caused them.
