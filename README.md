@@ -42,7 +42,8 @@ held against the transistors.
 ## Results
 
 The figures were made by `.ci/run` in a clean clone of commit 3274514 with an empty HOME, on
-this machine (8 cores). Each figure is labelled by where it comes from:
+this machine (8 cores). The CI run of commit 609564d, whose transistor runs, model and benches
+give the same figures, printed the same values for every row. Each figure is labelled by where it comes from:
 - transistors: the whole modulator or a block bench in ngspice 45 with the IHP SG13G2 models,
   with integrator1 and the comparator extracted from their layouts (capacitance only), and
   integrator2, the phase generator, the doublers and the level shifters from their hand-written
@@ -288,22 +289,19 @@ The project needs these tools on the machine:
 
 ## Run times
 
-The CI run above took 65 minutes of wall time and 369.1 CPU minutes (`/usr/bin/time`
-around `.ci/run`), against a budget of 150 CPU minutes, which a 2-core machine needs to end
-within 120 minutes. The six transistor runs of the modulator and agreement benches take
-241 of those minutes. The aim of 30 minutes on 8 cores is missed for the same reason: each of
-those runs takes 34 to 46 CPU minutes on one thread, so the run can end no sooner than the
-slowest of them, and the planted Cs2 fault reruns the model bench after the specification
-check. The figures for the modulator, agreement, model and decimator
-benches are from that run, which they print themselves. The others were read with
-`/usr/bin/time` around `signoff sim` or `signoff run` during this work, with other simulations
-sharing the machine, so they carry up to a factor of 1.5 of load.
+The CI run of commit 609564d took 46 minutes of wall time and 244.8 CPU minutes (`/usr/bin/time`
+around `.ci/run`, nothing else running), against a budget of 150 CPU minutes, which a 2-core
+machine needs to end within 120 minutes. The six transistor runs of the modulator and agreement
+benches take 167 of those minutes. The modulator, agreement and model figures below are from
+that run, which they print themselves. The others were read with `/usr/bin/time` around
+`signoff sim` or `signoff run` during earlier work, with other simulations sharing the machine,
+so they carry up to a factor of 1.5 of load.
 
 | bench | runs in CI | CPU a run |
 |---|---|---|
-| modulator (264 cycles) | tt, slow, fast | 40.8, 46.4 and 38.3 min (9.27, 10.56 and 8.71 s a cycle) |
-| agreement (characterisation and 264 cycles) | tt, slow, fast | 40.0, 45.7 and 36.1 min, of which the transistors 38.0, 43.4 and 34.1 min (8.64, 9.87 and 7.74 s a cycle) |
-| model | tt, slow, fast, and again for the planted Cs2 fault | 271 to 284 s |
+| modulator (264 cycles) | tt, slow, fast | 26.6, 31.5 and 24.5 min (6.05, 7.16 and 5.56 s a cycle) |
+| agreement (characterisation and 264 cycles) | tt, slow, fast | 29.0, 33.8 and 27.2 min, of which the transistors 27.3, 32.0 and 25.4 min (6.20, 7.27 and 5.77 s a cycle) |
+| model | tt, slow, fast, and again for the planted Cs2 fault | 123 to 125 s |
 | decimator_flow | once | 14.7 min (`signoff sim`, one thread, during this work) |
 | decimator | once, and once for the planted comb fault | 20 s of simulation |
 | doubler | tt, slow, fast, fast at 0 C, 30 samples at slow | 75 s (30 samples at slow, -j 2) |
