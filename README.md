@@ -306,7 +306,7 @@ so they carry up to a factor of 1.5 of load.
 | decimator | once, and once for the planted comb fault | 20 s of simulation |
 | doubler | tt, slow, fast, fast at 0 C, 30 samples at slow | 75 s (30 samples at slow, -j 2) |
 | comparator_mismatch | 30 samples at slow | 30 s a sample (extracted comparator) |
-| comparator_weight | tt, slow, fast | 165 to 174 s (extracted comparator) |
+| comparator_weight | tt, slow, fast | 41, 46 and 36 s (`/usr/bin/time` around ngspice, commit 7cc515c's deck) |
 | comparator | slow | 56 s (extracted comparator) |
 | comparator_noise | tt, slow, fast | 26 to 36 s |
 | switch_leakage | tt, slow, fast | 55 s |
@@ -316,13 +316,14 @@ so they carry up to a factor of 1.5 of load.
 | signoff/integrator1.toml | DRC, LVS, extraction, 3 bench runs, planted fault | 190 s |
 | signoff/comparator.toml | DRC, LVS, extraction, 1 bench run, planted fault | 90 s |
 
-The modulator bench is about 4 times the aim of 10 CPU minutes a corner, and the agreement
-bench repeats that transistor run at a second input, where 12 minutes were planned. The model
-bench (4.5 minutes against 3 planned) and the decimator flow (14.7 against 10) are over their
-plans too. The agreement bench measures the model's parameters again, because benches share no
-results, which adds 4.5 CPU minutes a corner. The attempts are in the note Modulator
-bench run time and solver failures. Both the benches and the CI budget are listed in
-`signoff/pending` (`modulator_run_time`, `ci_cpu_budget`).
+The modulator bench is 2.5 to 3.2 times the aim of 10 CPU minutes a corner, and the agreement
+bench repeats that transistor run at a second input, where 12 minutes were planned. The whole
+run also misses the aim of 30 minutes on 8 cores (46 minutes), since it can end no sooner than
+the slowest transistor run. The model bench (about 2 minutes against 3 planned) is within its
+plan and the decimator flow (14.7 against 10) is not. The agreement bench measures the model's
+parameters again, because benches share no results, which adds about 2 CPU minutes a corner.
+The attempts are in the note Modulator bench run time and solver failures. Both the benches
+and the CI budget are listed in `signoff/pending` (`modulator_run_time`, `ci_cpu_budget`).
 
 ## Open items
 
