@@ -59,6 +59,10 @@ xcwvalid valid vss cparasitic c=5f
 * stopped with "timestep too small" on clk at a latch or doubler edge.
 .option abstol=1e-10
 
+* KLU, since a Newton iterate far out of range can make the PSP model return NaN and stop
+* the run with "timestep too small" (the modulator bench has the case).
+.option klu
+
 .control
 set num_threads=1
 save v(vdd) v(clk) v(q) v(qb) v(valid) v(in2p) v(in2n) v(in1p) v(in1n) i(vsup)

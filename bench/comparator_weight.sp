@@ -67,6 +67,10 @@ xcwvalid valid vss cparasitic c=5f
 .csparam cm2_offset = {cm2}
 .csparam case_count = {cases}
 
+* KLU, since a Newton iterate far out of range can make the PSP model return NaN and stop
+* the run with "timestep too small" (the modulator bench has the case).
+.option klu
+
 .control
 set num_threads=1
 

@@ -27,6 +27,10 @@ vvcm vcm_src 0 pwl(0 0 10u {vdd*0.25})
 rvcm vcm_src vcm 1k
 vrefp refp_src 0 pwl(0 0 10u {vdd*1})
 rrefp refp_src refp 1k
+* Pad and ESD capacitance of a bonded reference, beside the source's 1 kOhm. Without it the
+* only capacitance on these nodes is a few fF of wire, a 5 ps time constant.
+cpadrefp refp 0 2p
+cpadvcm vcm 0 2p
 
 * DEVICE UNDER TEST
 * The phase generator and doublers exactly as the modulator contains them, wire loads included.
@@ -56,6 +60,10 @@ xl_ph2b_i2_3 vcm ph2b vcm 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 * modulator bench, takes a third less CPU time. Against trtol 7 it read the peak 1.2 mV lower at
 * fast and 0 C and the boosted level 0.002 lower at slow, with start-up and overlap unchanged.
 .option abstol=1e-10 trtol=25
+
+* KLU, since a Newton iterate far out of range can make the PSP model return NaN and stop
+* the run with "timestep too small" (the modulator bench has the case).
+.option klu
 
 .control
 set num_threads=1

@@ -8,6 +8,11 @@ vvcm vcm_src 0 pwl(0 0 10u {vdd/4})
 rrefp refp_src refp 1k
 rrefn refn_src refn 1k
 rvcm vcm_src vcm 1k
+* Pad and ESD capacitance of a bonded reference, beside the source's 1 kOhm. Without it the
+* only capacitance on these nodes is a few fF of wire, a 5 ps time constant.
+cpadrefp refp 0 2p
+cpadrefn refn 0 2p
+cpadvcm vcm 0 2p
 
 * CLOCK, BIT AND INPUT
 * The clock follows the supply ramp for three cycles. The input sits at -0.5 full scale with a
@@ -60,6 +65,10 @@ xhold2p start hold v2p 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 xhold2n start hold v2n 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .option abstol=1e-10
+
+* KLU, since a Newton iterate far out of range can make the PSP model return NaN and stop
+* the run with "timestep too small" (the modulator bench has the case).
+.option klu
 
 .control
 set num_threads=1

@@ -8,6 +8,11 @@ vvcm vcm_src 0 {vdd/4}
 rrefp refp_src refp 1k
 rrefn refn_src refn 1k
 rvcm vcm_src vcm 1k
+* Pad and ESD capacitance of a bonded reference, beside the source's 1 kOhm. Without it the
+* only capacitance on these nodes is a few fF of wire, a 5 ps time constant.
+cpadrefp refp 0 2p
+cpadrefn refn 0 2p
+cpadvcm vcm 0 2p
 
 * INPUT, +0.25 FULL SCALE
 vinp inp_src 0 {vdd/2 + vdd/8}
@@ -182,6 +187,10 @@ xcmp1n v1n 0 cparasitic c=5f
 + v(xint1.sap_t)={vdd/4} v(xint1.san_t)={vdd/4}
 xint1 inp inn refp refn vcm ph1_1 ph2_1 dacnp dacnn_1 dacpp_1 dacpn v1p v1n vdd 0 integrator1
 xint2 v1p v1n vcm ph1_2 ph1e_2 ph2_2 v2p v2n 0 integrator2
+
+* KLU, since a Newton iterate far out of range can make the PSP model return NaN and stop
+* the run with "timestep too small" (the modulator bench has the case).
+.option klu
 
 .control
 set num_threads=1

@@ -17,6 +17,10 @@ vreset reset_b 0 {vdd_logic}
 xload q q_n out d reset_b vdd_logic 0 sg13g2_dfrbp_1
 rd d 0 1meg
 
+* KLU, since a Newton iterate far out of range can make the PSP model return NaN and stop
+* the run with "timestep too small" (the modulator bench has the case).
+.option klu
+
 .control
 set num_threads=1
 save v(in) v(out) v(vdd) v(vdd_logic) i(vlogic) i(vsup)

@@ -16,6 +16,11 @@ vvcm vcm_src 0 pwl(0 0 10u {vdd/4})
 rrefp refp_src refp 1k
 rrefn refn_src refn 1k
 rvcm vcm_src vcm 1k
+* Pad and ESD capacitance of a bonded reference, beside the source's 1 kOhm. Without it the
+* only capacitance on these nodes is a few fF of wire, a 5 ps time constant.
+cpadrefp refp 0 2p
+cpadrefn refn 0 2p
+cpadvcm vcm 0 2p
 
 * INPUT, +0.25 FULL SCALE AT A vdd/2 COMMON MODE
 .param dc = 0.25
@@ -68,6 +73,13 @@ xhold2n start2n hold xdut.v2n 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 * 256 decisions and raised the rms of v1 by 6%. trtol 40, chgtol 0.2 pC, vntol 10 uV, abstol
 * 100 pA and a 1 us step limit each stopped some run with "timestep too small" on refp.
 .option trtol=25
+
+* KLU instead of the default sparse solver. Runs at slow and fast stopped with "timestep too small
+* ... trouble with node refp", and refp was not at fault: a Newton iterate far outside the
+* physical range made the kit's PSP model take the square root of a small negative number in its
+* junction recombination term, every later iterate was NaN, and refp is the first free node. With
+* KLU the same decks ran through.
+.option klu
 
 .control
 set num_threads=1

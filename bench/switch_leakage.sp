@@ -90,6 +90,10 @@ vao2 lo ao2 0
 vpo2 top po2 0
 xmo2 po2 gstack ao2 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
 
+* KLU, since a Newton iterate far out of range can make the PSP model return NaN and stop
+* the run with "timestep too small" (the modulator bench has the case).
+.option klu
+
 .control
 set num_threads=1
 * 40 clock cycles
