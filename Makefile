@@ -2,10 +2,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: modulator test pytest layout signoff loop-sweep crossings plots clean
+.PHONY: modulator test pytest layout signoff loop-sweep crossings transfer plots clean
 
-modulator: layout
-	signoff sim signoff/bazel.toml modulator --corner tt
+# Whole modulator and the model at the typical corner, with the rows on its figures
+modulator: layout $(PYTHON)
+	signoff sim signoff/bazel.toml modulator --corner tt --out build/modulator
+	cat build/modulator/spec/table.md
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -43,17 +45,22 @@ crossings: layout
 		--samples 0 -j 2 --out build/crossings
 	cat build/crossings/spec/table.md
 
-# Datasheet plots in doc/, from the run folders of the last sign-off run
+# Modulator bench at -0.15 full scale, outside CI, for the transfer plot in doc/
+transfer: layout $(PYTHON)
+	signoff sim signoff/transfer/transfer.toml transfer --corner tt --out build/transfer
+
+# Datasheet plots in doc/, from the run folders of the last sign-off run and of `make transfer`
 PLOT_VENV := build/plot-venv
 MODULATOR_RUN := build/signoff/bazel/spec/modulator/tt
 DOUBLER_RUN := build/signoff/bazel/spec/doubler/tt
+TRANSFER_RUN := build/transfer/spec/transfer/tt
 $(PLOT_VENV)/bin/python:
 	python3 -m venv $(PLOT_VENV)
 	$(PLOT_VENV)/bin/python -m pip install --quiet numpy matplotlib klayout
 
 plots: $(PLOT_VENV)/bin/python layout
 	$(PLOT_VENV)/bin/python scripts/plot_modulator.py --modulator $(MODULATOR_RUN) --doubler $(DOUBLER_RUN) --out doc
-	$(PLOT_VENV)/bin/python scripts/plot_model.py --run build/signoff/bazel/spec --out doc
+	$(PLOT_VENV)/bin/python scripts/plot_model.py --run build/signoff/bazel/spec --transfer $(TRANSFER_RUN) --out doc
 	$(PLOT_VENV)/bin/python scripts/plot_layout.py build/layout/integrator1.gds doc/integrator1_layout.png --width 480
 	$(PLOT_VENV)/bin/python scripts/plot_layout.py build/layout/comparator.gds doc/comparator_layout.png --width 320
 

@@ -1,4 +1,6 @@
-Bazel modulator at a DC input of +0.25 full scale
+* Bazel modulator at a DC input of +0.25 full scale
+* The title line is a comment because scripts/modulator_bench.py includes this deck, and ngspice
+* reads the first line of an included file as a card.
 .include $ROOT/circuit/modulator.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -30,7 +32,11 @@ rinp inp_src inp 10k
 rinn inn_src inn 10k
 
 * CLOCK, 256 KHZ
-* First rising edge at 10 us. 264 cycles follow: 8 settling and 256 counted.
+* First rising edge at 10 us, then 8 settling and 256 counted cycles. A deck that includes this
+* one can count fewer cycles with a later .param count.
+.param settle = 8 count = 256
+.csparam counted_from = {10u + settle*3.90625u}
+.csparam run_end = {10u + (settle + count)*3.90625u}
 vclk clk_src 0 pulse(0 {vdd} 10u 5n 5n 1948.125n 3906.25n)
 rclk clk_src clk 1k
 
@@ -86,10 +92,10 @@ set num_threads=1
 save v(clk) v(xdut.q) v(xdut.valid) v(vdd) v(refp_src) v(vcm_src) v(vdd_logic) v(vcm)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + i(vdd) i(vrefp) i(vrefn) i(vvcm) i(vlogic)
-tran 10n 1041.25u 0 50n uic
+tran 10n $&run_end 0 50n uic
 
 * BITSTREAM
-* 8 settling and 256 counted cycles, read by scripts/density.py.
+* Settling and counted cycles, read by scripts/modulator_bench.py.
 wrdata modulator_waves.txt v(clk) v(xdut.q) v(xdut.valid)
 wrdata modulator_states.txt v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vcm)
 
@@ -105,10 +111,10 @@ let analog_w = 1
 let refp_w = 1
 let vcm_w = 1
 let logic_w = 1
-meas tran analog_w avg p_vdd from=41.25u to=1041.25u
-meas tran refp_w avg p_refp from=41.25u to=1041.25u
-meas tran vcm_w avg p_vcm from=41.25u to=1041.25u
-meas tran logic_w avg p_logic from=41.25u to=1041.25u
+meas tran analog_w avg p_vdd from=$&counted_from to=$&run_end
+meas tran refp_w avg p_refp from=$&counted_from to=$&run_end
+meas tran vcm_w avg p_vcm from=$&counted_from to=$&run_end
+meas tran logic_w avg p_logic from=$&counted_from to=$&run_end
 let power_uw = 1e6*(analog_w + refp_w + vcm_w + logic_w)
 let power_vdd_uw = 1e6*analog_w
 let power_refp_uw = 1e6*refp_w
@@ -121,8 +127,8 @@ let cm1 = 0.5*(v(xdut.v1p) + v(xdut.v1n)) - v(vcm)
 let cm2 = 0.5*(v(xdut.v2p) + v(xdut.v2n)) - v(vcm)
 let cm1_v = 1
 let cm2_v = 1
-meas tran cm1_v avg cm1 from=41.25u to=1041.25u
-meas tran cm2_v avg cm2 from=41.25u to=1041.25u
+meas tran cm1_v avg cm1 from=$&counted_from to=$&run_end
+meas tran cm2_v avg cm2 from=$&counted_from to=$&run_end
 let cm1_mv = 1e3*cm1_v
 let cm2_mv = 1e3*cm2_v
 let cm_split_mv = cm1_mv - cm2_mv
@@ -130,7 +136,7 @@ let cm_split_mv = cm1_mv - cm2_mv
 * RIPPLE OF THE FIRST INTEGRATOR
 let v1 = v(xdut.v1p) - v(xdut.v1n)
 let v1_rms_v = 1
-meas tran v1_rms_v rms v1 from=41.25u to=1041.25u
+meas tran v1_rms_v rms v1 from=$&counted_from to=$&run_end
 let v1_rms_mv = 1e3*v1_rms_v
 
 print power_uw power_vdd_uw power_refp_uw power_vcm_uw power_logic_uw cm1_mv cm2_mv cm_split_mv v1_rms_mv

@@ -15,7 +15,6 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-import agreement  # noqa: E402
 import loop_sweep  # noqa: E402
 import model_bench  # noqa: E402
 
@@ -41,14 +40,6 @@ def read_parameters(log):
     if missing:
         raise SystemExit(f"{log}: no {', '.join(sorted(missing))}")
     return parameters
-
-
-def row_at(values_path, name, corner):
-    with open(values_path) as handle:
-        for row in csv.DictReader(handle):
-            if row.get("row") == name and row.get("where") == corner:
-                return float(row["value"])
-    raise SystemExit(f"{values_path}: no row {name} at {corner}")
 
 
 def worst_corner(values_path, name):
@@ -115,6 +106,7 @@ def transfer(parameters, vdd, points, output, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, help="the sign-off run's spec folder")
+    parser.add_argument("--transfer", required=True, help="run folder of the modulator bench at a second input")
     parser.add_argument("--spectrum-corner", help="corner of the spectrum (default: the lowest sndr)")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
@@ -128,9 +120,10 @@ def main():
              corner)
 
     parameters = read_parameters(os.path.join(args.run, "model", "tt", "command.log"))
-    points = [("transistors, modulator bench", 0.25, row_at(os.path.join(args.run, "values.csv"), "density", "tt")),
-              ("transistors, agreement bench", agreement.DC,
-               printed(os.path.join(args.run, "agreement", "tt", "command.log"), "density_transistors"))]
+    modulator_log = os.path.join(args.run, "modulator", "tt", "command.log")
+    transfer_log = os.path.join(args.transfer, "command.log")
+    points = [(f"transistors at {printed(log, 'input_fs'):+g} full scale", printed(log, "input_fs"),
+               printed(log, "density")) for log in (modulator_log, transfer_log)]
     transfer(parameters, 0.6, points, os.path.join(args.out, "model_transfer.png"), "tt")
 
 
