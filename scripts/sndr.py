@@ -8,7 +8,7 @@ import sys
 
 import numpy
 
-DC_BINS = 3                  # bins 0 to 2 hold DC and its Hann leakage
+DC_BINS = 2                  # a periodic Hann window puts DC into bins 0 and 1 alone
 NEIGHBOUR_DB = 20.0 * math.log10(0.5)
 NEIGHBOUR_TOLERANCE_DB = 1.0
 
@@ -42,7 +42,7 @@ def band_edge_bin(band, rate, points):
 def sndr_db(samples, tone_bin, edge_bin):
     """SNDR in dB of samples whose tone sits on tone_bin, over bins DC_BINS to edge_bin."""
     points = len(samples)
-    if not DC_BINS < tone_bin - 1 or not tone_bin + 1 <= edge_bin:
+    if not DC_BINS <= tone_bin - 1 or not tone_bin + 1 <= edge_bin:
         raise DataError(f"tone bin {tone_bin} and its neighbours are not inside bins {DC_BINS} to {edge_bin}")
     if edge_bin >= points // 2:
         raise DataError(f"band edge at bin {edge_bin} is past the Nyquist bin {points // 2}")

@@ -87,9 +87,17 @@ def test_band_edge_and_dc_bins():
     floor = sine(TONE) + comb(1e-4, FLOOR_BINS)
     base = sndr.sndr_db(floor, TONE, EDGE)
     assert sndr.sndr_db(floor + 0.2, TONE, EDGE) == pytest.approx(base, abs=0.01)
+    assert sndr.sndr_db(floor - 0.2, TONE, EDGE) == pytest.approx(base, abs=0.01)
     assert sndr.sndr_db(floor + sine(67, amplitude=0.01), TONE, EDGE) == pytest.approx(base, abs=0.01)
     inside = sndr.sndr_db(floor + sine(63, amplitude=0.01), TONE, EDGE)
     assert inside == pytest.approx(20.0 * math.log10(AMPLITUDE / 0.01), abs=0.1)
+
+
+def test_tone_at_bin_2_counts():
+    # Bins 2 and 3 of its three Hann bins are counted, 1 + 1/4 of the tone's 1.5.
+    floor = sine(TONE) + comb(1e-4, FLOOR_BINS)
+    low = sndr.sndr_db(floor + sine(2, amplitude=0.01), TONE, EDGE)
+    assert low == pytest.approx(20.0 * math.log10(AMPLITUDE / 0.01) + 10.0 * math.log10(1.5 / 1.25), abs=0.02)
 
 
 def test_bitstream_known_floor(tmp_path):
@@ -140,9 +148,12 @@ def test_spur_above_the_tone_fails():
 
 def test_tone_clear_of_dc_and_band():
     with pytest.raises(sndr.DataError):
-        sndr.sndr_db(sine(3), 3, EDGE)
+        sndr.sndr_db(sine(2), 2, EDGE)
     with pytest.raises(sndr.DataError):
         sndr.sndr_db(sine(64), 64, EDGE)
+    floor = comb(1e-4, FLOOR_BINS)
+    assert sndr.sndr_db(sine(3) + floor, 3, EDGE) == pytest.approx(sndr.sndr_db(sine(TONE) + floor, TONE, EDGE),
+                                                                    abs=0.01)
 
 
 # BAD FILES
