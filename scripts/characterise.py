@@ -215,6 +215,47 @@ def corner_from_environment():
     }
 
 
+BLOCK = ("p1", "p2", "a", "a_full", "gain_input", "gain_reference", "cs2_kick", "offset", "noise", "ktc_noise", "leak",
+         "seed")
+START = ("v1_start", "v2_start")
+
+
+def parameter_block(parameters):
+    """The model's parameter overrides in SystemVerilog, each value with every digit that it has.
+
+    The loop is chaotic, so parameters rounded to 4 digits give another bitstream and another SNDR.
+    """
+    missing = [name for name in BLOCK if name not in parameters]
+    if missing:
+        raise CharacteriseError(f"no {', '.join(missing)} for the parameter block")
+    names = BLOCK + tuple(name for name in START if name in parameters)
+    return "modulator #(" + ", ".join(f".{name}({parameters[name]!r})" for name in names) + ")"
+
+
+def read_parameter_block(text):
+    """The parameters of the last block in text, exactly as printed."""
+    blocks = [line.strip() for line in text.splitlines() if line.strip().startswith("modulator #(")]
+    if not blocks:
+        raise CharacteriseError("no parameter block")
+    match = re.fullmatch(r"modulator #\((.*)\)", blocks[-1])
+    body = match.group(1) if match else ""
+    pairs = re.findall(r"\.(\w+)\(([^()]*)\)", body)
+    if not match or ", ".join(f".{name}({value})" for name, value in pairs) != body:
+        raise CharacteriseError(f"unread parameter block: {blocks[-1]}")
+    names = [name for name, _ in pairs]
+    if len(set(names)) != len(names) or not set(BLOCK) <= set(names) <= set(BLOCK + START):
+        raise CharacteriseError(f"parameter block with {', '.join(names)} instead of {', '.join(BLOCK)}")
+    parameters = {}
+    for name, value in pairs:
+        try:
+            parameters[name] = int(value) if name == "seed" else float(value)
+        except ValueError:
+            raise CharacteriseError(f"parameter block: {name} = {value!r} is not a number")
+        if not math.isfinite(parameters[name]):
+            raise CharacteriseError(f"parameter block: {name} = {value!r} is not finite")
+    return parameters
+
+
 def print_parameters(parameters, details):
     print(f"p1 = {parameters['p1']:.6f}")
     print(f"p2 = {parameters['p2']:.6f}")

@@ -12,6 +12,7 @@ import loop_sweep  # noqa: E402
 import sndr  # noqa: E402
 
 SEED = 1
+SEEDS = range(1, 9)          # noise draws of the tone, each judged
 NOISE_FACTOR = 3.0           # the comparator noise is an estimate from .noise
 
 # TONE
@@ -33,12 +34,18 @@ class BenchError(Exception):
     pass
 
 
-def model_parameters(parameters, noise_factor=1.0):
+def model_parameters(parameters, noise_factor=1.0, seed=SEED):
     chosen = {name: parameters[name] for name in
               ("p1", "p2", "a", "a_full", "gain_input", "gain_reference", "cs2_kick", "offset", "ktc_noise", "leak")}
     chosen["noise"] = noise_factor * parameters["noise"]
-    chosen["seed"] = SEED
+    chosen["seed"] = seed
     return chosen
+
+
+def compile_block(work, parameters):
+    """The model compiled from its printed parameter block, so that the block is what was simulated."""
+    block = characterise.parameter_block(parameters)
+    return block, loop_sweep.compile_model(work, characterise.read_parameter_block(block))
 
 
 def loop_zero(p2, a):
@@ -48,11 +55,36 @@ def loop_zero(p2, a):
     return p2 - (1.0 - p2) / a
 
 
-def tone_sndr(program, work, vdd):
-    path = os.path.join(work, f"{os.path.basename(program)}.tone.txt")
-    _, bits = loop_sweep.simulate(program, path, POINTS, TONE_SETTLE, [f"+dbfs={TONE_DBFS!r}", f"+bin={TONE_BIN}",
-                                                                        f"+points={POINTS}", f"+vdd={vdd!r}"])
-    return sndr.sndr_db(bits, TONE_BIN, EDGE_BIN)
+def tone(program, path, vdd):
+    """SNDR and ones-density of the tone's bitstream."""
+    figures, bits = loop_sweep.simulate(program, path, POINTS, TONE_SETTLE, [f"+dbfs={TONE_DBFS!r}", f"+bin={TONE_BIN}",
+                                                                             f"+points={POINTS}", f"+vdd={vdd!r}"])
+    return sndr.sndr_db(bits, TONE_BIN, EDGE_BIN), figures["density"]
+
+
+def lowest(values):
+    """Seed and value of the lowest of values, a dict by seed (the lower seed on a tie), and their mean."""
+    if not values:
+        raise BenchError("no seeds")
+    seed = min(values, key=lambda key: (values[key], key))
+    return seed, values[seed], sum(values.values()) / len(values)
+
+
+def offset_pct(densities):
+    """DC offset in % of full scale from the mean ones-density of zero-mean tone streams."""
+    if not densities:
+        raise BenchError("no tone streams")
+    return 200.0 * (sum(densities) / len(densities) - 0.5)
+
+
+def seed_sweep(parameters, work, vdd, noise_factor, name):
+    """SNDR and ones-density of the tone at each seed, and the block of each seed."""
+    sndrs, densities, blocks = {}, {}, {}
+    for seed in SEEDS:
+        block, program = compile_block(work, model_parameters(parameters, noise_factor, seed))
+        sndrs[seed], densities[seed] = tone(program, os.path.join(work, f"{name}_seed{seed}.txt"), vdd)
+        blocks[seed] = block
+    return sndrs, densities, blocks
 
 
 def dc_sweep(program, vdd):
@@ -96,11 +128,26 @@ def main():
         characterise.print_parameters(parameters, details)
         print(f"loop_zero = {loop_zero(parameters['p2'], parameters['a']):.4f}")
 
-        program = loop_sweep.compile_model(work, model_parameters(parameters))
-        noisy = loop_sweep.compile_model(work, model_parameters(parameters, NOISE_FACTOR))
-        print(f"sndr_db = {tone_sndr(program, work, vdd):.2f}")
-        print(f"sndr_noise3x_db = {tone_sndr(noisy, work, vdd):.2f}")
+        # TONE AT EACH SEED
+        sndrs, densities, blocks = seed_sweep(parameters, work, vdd, 1.0, "tone")
+        for seed, value in sndrs.items():
+            print(f"sndr_seed{seed}_db = {value:.2f}")
+        worst_seed, worst, mean = lowest(sndrs)
+        print(f"sndr_db = {worst:.2f}")
+        print(f"sndr_mean_db = {mean:.2f}")
+        print(f"sndr_worst_seed = {worst_seed}")
+        print(blocks[worst_seed])
+        print(f"offset_pct = {offset_pct(list(densities.values())):.4f}")
 
+        noisy, _, _ = seed_sweep(parameters, work, vdd, NOISE_FACTOR, "tone_noise3x")
+        for seed, value in noisy.items():
+            print(f"sndr_noise3x_seed{seed}_db = {value:.2f}")
+        _, worst, mean = lowest(noisy)
+        print(f"sndr_noise3x_db = {worst:.2f}")
+        print(f"sndr_noise3x_mean_db = {mean:.2f}")
+
+        # DENSITY AND DC SWEEP AT THE FIRST SEED
+        _, program = compile_block(work, model_parameters(parameters))
         figures, _ = loop_sweep.simulate(program, None, DC_CYCLES, DC_SETTLE,
                                          [f"+dc={DENSITY_INPUT!r}", f"+vdd={vdd!r}"], states=True)
         print(f"density = {figures['density']:.6f}")

@@ -205,7 +205,8 @@ def run_model(corner, work, vdd, dc, settle, count, start):
     characterise.print_parameters(parameters, {})
     chosen = model_bench.model_parameters(parameters)
     chosen.update(v1_start=start["v1_start"], v2_start=start["v2_start"])
-    program = loop_sweep.compile_model(os.path.join(work, "characterise"), chosen)
+    block, program = model_bench.compile_block(os.path.join(work, "characterise"), chosen)
+    print(block)
     figures, _ = loop_sweep.simulate(program, os.path.join(work, "model_bits.txt"), count, settle,
                                      [f"+dc={dc!r}", f"+vdd={vdd!r}"], states=True)
     return figures["density"], 1e-3 * figures["v1_rms_mv"]

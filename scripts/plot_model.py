@@ -15,31 +15,18 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+import characterise  # noqa: E402
 import loop_sweep  # noqa: E402
 import model_bench  # noqa: E402
 
-PARAMETERS = ("p1", "p2", "a", "a_full", "gain_input", "gain_reference", "cs2_kick")
-SCALED = {"offset_mv": ("offset", 1e-3), "noise_mv": ("noise", 1e-3), "ktc_uv": ("ktc_noise", 1e-6),
-          "leak_uv": ("leak", 1e-6)}
-
 
 def read_parameters(log):
-    """The characterised parameters as the model bench printed them."""
-    values = {}
-    with open(log) as handle:
-        for line in handle:
-            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if match:
-                values[match.group(1)] = float(match.group(2))
-    parameters = {name: values[name] for name in PARAMETERS if name in values}
-    for printed, (name, scale) in SCALED.items():
-        if printed in values:
-            parameters[name] = scale * values[printed]
-    missing = set(PARAMETERS) | {name for name, _ in SCALED.values()}
-    missing -= set(parameters)
-    if missing:
-        raise SystemExit(f"{log}: no {', '.join(sorted(missing))}")
-    return parameters
+    """The characterised parameters from the model bench's parameter block, every digit as printed."""
+    try:
+        with open(log) as handle:
+            return characterise.read_parameter_block(handle.read())
+    except (OSError, characterise.CharacteriseError) as error:
+        raise SystemExit(f"{log}: {error}")
 
 
 def worst_corner(values_path, name):
@@ -62,7 +49,7 @@ def printed(log, name):
     raise SystemExit(f"{log}: no {name}")
 
 
-def spectrum(bits_path, output, corner):
+def spectrum(bits_path, output, corner, seed):
     bits = np.array([1.0 if line.strip() == "1" else -1.0 for line in open(bits_path)])
     points = len(bits)
     window = 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(points) / points)
@@ -75,7 +62,7 @@ def spectrum(bits_path, output, corner):
     axis.axvline(250.0, color="grey", ls="--", lw=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dB relative to the tone")
-    axis.set_title(f"model at {corner}, -6 dBFS at 89.8 Hz, 65536 samples, Hann")
+    axis.set_title(f"model at {corner}, seed {seed}, -6 dBFS at 89.8 Hz, 65536 samples, Hann")
     axis.set_ylim(-160, 5)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
@@ -113,11 +100,9 @@ def main():
 
     corner = args.spectrum_corner or worst_corner(os.path.join(args.run, "values.csv"), "sndr")
     model_folder = os.path.join(args.run, "model", corner)
-    tones = [name for name in os.listdir(os.path.join(model_folder, "model")) if name.endswith(".tone.txt")
-             and "noise" in name]
-    nominal = sorted(tones, key=lambda name: float(re.search(r"_noise([0-9.e-]+)_", name).group(1)))[0]
-    spectrum(os.path.join(model_folder, "model", nominal), os.path.join(args.out, "model_spectrum.png"),
-             corner)
+    seed = int(printed(os.path.join(model_folder, "command.log"), "sndr_worst_seed"))
+    spectrum(os.path.join(model_folder, "model", f"tone_seed{seed}.txt"),
+             os.path.join(args.out, "model_spectrum.png"), corner, seed)
 
     parameters = read_parameters(os.path.join(args.run, "model", "tt", "command.log"))
     modulator_log = os.path.join(args.run, "modulator", "tt", "command.log")

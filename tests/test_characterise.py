@@ -112,3 +112,61 @@ def test_missing_figure_or_value_out_of_range_fails():
     with pytest.raises(characterise.CharacteriseError):
         characterise.need({"p1": -1.0}, "p1", "integrator", 0.5, 1.0)
     assert characterise.need({"p1": 0.97}, "p1", "integrator", 0.5, 1.0) == 0.97
+
+
+# PARAMETER BLOCK
+
+AWKWARD = {"p1": 0.1 + 0.2, "p2": 1.0 / 3.0, "a": 0.19653211, "a_full": 0.19124, "gain_input": 1.857341234567,
+           "gain_reference": 1.70740, "cs2_kick": 0.014655, "offset": -3.418712345e-4, "noise": 3.2031e-4 * 3,
+           "ktc_noise": 1.133e-05, "leak": 5.509712345678901e-06, "seed": 6}
+
+
+def test_block_reads_back_every_digit():
+    block = characterise.parameter_block(AWKWARD)
+    assert block.startswith("modulator #(.p1(0.30000000000000004), .p2(0.3333333333333333), ")
+    assert block.endswith(".seed(6))")
+    assert characterise.read_parameter_block(block) == AWKWARD
+    rounded = {name: float(f"{value:.4g}") for name, value in AWKWARD.items()}
+    assert characterise.read_parameter_block(block) != rounded
+
+
+def test_block_carries_the_start_when_given():
+    started = {**AWKWARD, "v1_start": 0.005, "v2_start": -0.004}
+    block = characterise.parameter_block(started)
+    assert block.endswith(".seed(6), .v1_start(0.005), .v2_start(-0.004))")
+    assert characterise.read_parameter_block(block) == started
+
+
+def test_last_block_in_a_log_is_read():
+    first = characterise.parameter_block(AWKWARD)
+    second = characterise.parameter_block({**AWKWARD, "seed": 2, "a": 0.2})
+    parameters = characterise.read_parameter_block(f"p1 = 0.3\n{first}\nsndr_db = 72.0\n  {second}\n")
+    assert parameters["seed"] == 2 and parameters["a"] == 0.2
+
+
+def test_block_without_a_parameter_fails():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.parameter_block({name: value for name, value in AWKWARD.items() if name != "leak"})
+
+
+@pytest.mark.parametrize("old, new", [
+    (".leak(5.509712345678901e-06), ", ""),
+    (".a(0.19653211)", ".a(0.19653211), .a(0.2)"),
+    (".a(0.19653211)", ".a(np.float64(0.19653211))"),
+    (".a(0.19653211)", ".a(0.1965 3211)"),
+    (".a(0.19653211)", ".a(nan)"),
+    (".seed(6)", ".seed(6.0)"),
+    (".seed(6)", ".seed(6), .gain(2.0)"),
+    (", .p2(", ", , .p2("),
+    ("))", ")"),
+])
+def test_garbled_block_fails(old, new):
+    block = characterise.parameter_block(AWKWARD)
+    assert block.count(old) == 1
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_parameter_block(block.replace(old, new))
+
+
+def test_log_without_a_block_fails():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_parameter_block("p1 = 0.96\nsndr_db = 72.0\n")
