@@ -113,7 +113,10 @@ def finger_pairs(half):
 # Each row is a centre device (or none), pairs mirrored about the axis from the centre
 # outwards, and unpaired devices beyond them on the left and on the right. The gates that set
 # drives (qb's NOR and vs) sit on set's side of the axis and those that reset drives on the
-# other, so that the weak detector outputs stay short.
+# other, so that the weak detector outputs stay short. They are mirrored pairs as well, and the
+# clock inverter and tail1 stand at the row ends, because the detectors' gates must face twin
+# gates. xmtail1's clkb gate beside setb's and xmqn1's reset gate beside resetb's gave half of
+# the extracted comparator's 1.1 mV offset at fast.
 ROWS = [
     {"name": "input_upper", "centre": None, "pairs": finger_pairs(FINGER_ROW), "left": [], "right": []},
     {"name": "input_lower", "centre": None, "pairs": finger_pairs([TWIN[f] for f in FINGER_ROW]), "left": [], "right": []},
@@ -121,17 +124,19 @@ ROWS = [
         "name": "pmos",
         "centre": DEVICES["xmtail2"],
         "pairs": [(DEVICES[a], DEVICES[b]) for a, b in [
-            ("xmcrps", "xmcrpr"), ("xmrsts", "xmrstr"), ("xmrstxs", "xmrstxr"), ("xmdsp", "xmdrp")]],
-        "left": [DEVICES[n] for n in ["xmtail1", "xmqbp1", "xmqbp2", "xmvsp", "xmvsq", "xmvap"]],
-        "right": [DEVICES[n] for n in ["xmckp", "xmqp1", "xmqp2", "xmvrp", "xmvrq", "xmvbp"]],
+            ("xmcrps", "xmcrpr"), ("xmrsts", "xmrstr"), ("xmrstxs", "xmrstxr"), ("xmdsp", "xmdrp"),
+            ("xmqbp1", "xmqp1"), ("xmqbp2", "xmqp2"), ("xmvsp", "xmvrp"), ("xmvsq", "xmvrq"), ("xmvap", "xmvbp")]],
+        "left": [DEVICES["xmtail1"]],
+        "right": [DEVICES["xmckp"]],
     },
     {
         "name": "nmos",
         "centre": None,
         "pairs": [(DEVICES[a], DEVICES[b]) for a, b in [
-            ("xmlatn", "xmlatp"), ("xmcrns", "xmcrnr"), ("xmrstan", "xmrstap"), ("xmdsn", "xmdrn")]],
-        "left": [DEVICES[n] for n in ["xmckn", "xmqbn1", "xmqbn2", "xmvsn1", "xmvsn2", "xmvan"]],
-        "right": [DEVICES[n] for n in ["xmqn1", "xmqn2", "xmvrn1", "xmvrn2", "xmvbn"]],
+            ("xmlatn", "xmlatp"), ("xmcrns", "xmcrnr"), ("xmrstan", "xmrstap"), ("xmdsn", "xmdrn"),
+            ("xmqbn1", "xmqn1"), ("xmqbn2", "xmqn2"), ("xmvsn1", "xmvrn1"), ("xmvsn2", "xmvrn2"), ("xmvan", "xmvbn")]],
+        "left": [DEVICES["xmckn"]],
+        "right": [],
     },
 ]
 
@@ -159,6 +164,7 @@ COLUMNS = {
     "clkb": [-7.5, 7.5], "clk": [-8.0, 8.0],   # both sides, as the clock edges kick their neighbours
     "in2p": [-9.0], "in2n": [9.0], "in1p": [-9.5], "in1n": [9.5],
 }
+EQUAL_STUBS = {"setb": "resetb", "resetb": "setb"}
 RESERVED = [0.5, -0.5, 1.5, -1.5, 2.5, -2.5, 3.5, -3.5, 4.0, -4.0, 5.0, -5.0, 6.0, -6.0, 7.0, -7.0]
 
 PORTS = ["in2p", "in2n", "in1p", "in1n", "clk", "q", "qb", "valid", "vdd", "vss"]
@@ -384,15 +390,22 @@ def build():
         top.cell.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(db.DVector(0, offsets[k]))))
 
     # STUBS
+    # Where two twins hold different tracks of one channel, the stubs of both run to the farther
+    # track, so that each twin's stubs have the same length beside the clock stubs of their row.
     for k, row in enumerate(rows):
         for side, net, x, y in row.stubs:
-            index = tracks[((side, k), net)][0][0]
-            ty = track_y[((side, k), index)]
+            channel = (side, k)
+            index = tracks[(channel, net)][0][0]
+            ty = track_y[(channel, index)]
+            end = ty
+            if net in EQUAL_STUBS and (channel, EQUAL_STUBS[net]) in tracks:
+                twin_y = track_y[(channel, tracks[(channel, EQUAL_STUBS[net])][0][0])]
+                end = max(ty, twin_y) if side == "sd" else min(ty, twin_y)
             y0 = offsets[k] + y
             if side == "sd":
-                top.box(METAL2, x - WIRE / 2, y0 - VIA_REACH, x + WIRE / 2, ty + VIA_REACH)
+                top.box(METAL2, x - WIRE / 2, y0 - VIA_REACH, x + WIRE / 2, end + VIA_REACH)
             else:
-                top.box(METAL2, x - WIRE / 2, y0 + VIA_REACH, x + WIRE / 2, ty - VIA_REACH)
+                top.box(METAL2, x - WIRE / 2, y0 + VIA_REACH, x + WIRE / 2, end - VIA_REACH)
             top.square(VIA2, x, ty, VIA_SIZE)
 
     # TRACKS AND COLUMNS
