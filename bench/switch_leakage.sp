@@ -32,7 +32,7 @@ vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 1948.125n 3906.25n)
 rclk clk_src clk 1k
 xdph1 0 gin clk vdd 0 doubler cpump={cpump_ph1}
 xddacn 0 grefn clk vdd 0 doubler cpump={cpump_dac}
-xddacp vdd grefp clk vdd 0 doubler cpump={cpump_dac}
+xddacp vdd grefp clk vdd 0 doubler cpump={cpump_dac} lprecharge={lprecharge_refp}
 * The refp doubler is held with its input high for the whole run, as dacpnb is while the bit
 * stays at one, and carries its full load: the other side's refp switch and the wire.
 xlrefp refp_far grefp refp_far vdd sg13_lv_pmos w={wrefp} l=0.13u ng=1 as={wrefp*0.34u} ad={wrefp*0.34u} ps={2*(wrefp+0.34u)} pd={2*(wrefp+0.34u)}

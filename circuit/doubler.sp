@@ -1,4 +1,4 @@
-.subckt doubler in out clk vdd vss cpump=14u wout=0.15u
+.subckt doubler in out clk vdd vss cpump=14u wout=0.15u lprecharge=0.35u
 * clk is the 256 kHz refresh clock. The pump node that is high drives the output directly and
 * is replaced by the other one every half period, so a gate held high for many cycles never
 * droops. A shared reservoir capacitor was tried and left out, because it only carried the
@@ -22,10 +22,12 @@ xcb pb plate_b cap_cmim w={cpump} l={cpump}
 * MIM lower plate to substrate, taken as 10% of the capacitor
 xcpa plate_a vss cparasitic c={0.1*1.5e-3*cpump*cpump}
 xcpb plate_b vss cparasitic c={0.1*1.5e-3*cpump*cpump}
-* 0.35u precharge devices, because minimum length has the highest threshold in this process
-* and left the low pump node 80 mV short of vdd at slow
-xmna vdd pb pa vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmnb vdd pa pb vss sg13_lv_nmos w=0.3u l=0.35u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.35u precharge devices by default, because minimum length has the highest threshold in this
+* process and left the low pump node 80 mV short of vdd at slow. A longer device's channel loads
+* the pump node that is high and lowers the boosted level, most at fast, where vdd less the
+* threshold is largest (at 3u by 0.021 of vdd, at 6u by 0.049, on a gate held for 40 cycles).
+xmna vdd pb pa vss sg13_lv_nmos w=0.3u l={lprecharge} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmnb vdd pa pb vss sg13_lv_nmos w=0.3u l={lprecharge} as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmpa boost pb pa boost sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ passes the high pump node to the rail
 xmpb boost pa pb boost sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

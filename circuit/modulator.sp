@@ -3,12 +3,13 @@
 * Wire loads are estimates until the layout exists: 0.1 fF/um of Metal2 over a route of about
 * 100 um for the boosted gates and the clock (10 fF), 50 um for the other nets (5 fF).
 
-* DOUBLER PUMP SIZES
+* DOUBLER SIZES
 * Set here once. The doubler and switch leakage benches take the same values.
 .param cpump_ph1 = 16u    ; 4 input switches of 0.6 um and 2 Cs2 switches of 0.3 um
 .param cpump_ph1e = 14u   ; 2 Cs2 plate switches of 0.3 um
 .param cpump_ph2 = 18u    ; 6 stack switches of 0.5 um and 4 Cs2 switches of 0.3 um
 .param cpump_dac = 15u    ; 2 refn NMOS of 0.3 um or 2 refp PMOS of 0.5 um
+.param lprecharge_refp = 3u  ; refp gates held up to 2% of vdd lower, as their plates dip 31 mV below ground
 
 .subckt modulator inp inn refp refn vcm clk bit_logic clk_logic vdd vdd_logic vss
 
@@ -59,8 +60,8 @@ xdph1e ph1e ph1eb clk vdd vss doubler cpump={cpump_ph1e}
 xdph2 ph2 ph2b clk vdd vss doubler cpump={cpump_ph2}
 xddacnp dacnp dacnpb clk vdd vss doubler cpump={cpump_dac}
 xddacnn dacnn dacnnb clk vdd vss doubler cpump={cpump_dac}
-xddacpp dacpp dacppb clk vdd vss doubler cpump={cpump_dac}
-xddacpn dacpn dacpnb clk vdd vss doubler cpump={cpump_dac}
+xddacpp dacpp dacppb clk vdd vss doubler cpump={cpump_dac} lprecharge={lprecharge_refp}
+xddacpn dacpn dacpnb clk vdd vss doubler cpump={cpump_dac} lprecharge={lprecharge_refp}
 
 * WIRE LOADS
 xwph1 ph1 vss cparasitic c=5f
