@@ -150,11 +150,59 @@ The figures come from these commands, after `make layout`:
     signoff sim signoff/bazel.toml comparator_noise --corner tt,slow,fast -j 2
     signoff sim signoff/bazel.toml comparator_mismatch --corner slow --samples 30 -j 2
 
-## Withdrawn
-The second fix was taken out again in commit 609564d. In the CI runs of commits 640693f,
-a4e1a90 and 286b19d, transistor runs of the whole modulator stopped with "timestep too small" on
-refp (the note Transistor runs stopped on refp), the last one after the other change made since
-the last complete CI run, the refp doublers' precharge devices, had been withdrawn. The layout
-is again the first fix above, with -1.1 mV at fast, and the 1 mV decision at fast_wcs is listed
-in `signoff/pending`. The cause of the stops is not isolated, so it is not known that the
-layout caused them.
+## Withdrawn and restored
+The second fix was taken out in commit 609564d, because CI runs of the whole modulator had
+stopped with "timestep too small" on refp. The stops were a solver fault. A Newton iterate far
+out of range made the kit's PSP model take the square root of a small negative number in its
+junction recombination term, every later iterate was NaN, and refp was only the first free node
+that ngspice named. Every transient deck now runs with `.option klu`, which runs such decks
+through (commit b1a6580), so the second fix is back unchanged (commit 3a94b60). The whole
+modulator bench was not run with it in this work.
+
+The figures below are from the restored layout on commit 3a94b60, with KLU and the benches' 2 pF
+of pad capacitance. The offset is comparator_weight's offset_mv, from its trip search in cells
+of 0.05 mV. The 1 mV decision is the comparator bench's, up and down.
+
+| corner | offset | 1 mV decision, up and down | weight | weight_full | weight_cm_up | weight_cm_down | noise |
+|---|---|---|---|---|---|---|---|
+| tt | -0.02 mV | 23.2 ns, 19.3 ns | 0.1758 | 0.1706 | 0.1514 | 0.2002 | 0.320 mV |
+| slow | 0.00 mV | 132.8 ns, 104.3 ns | 0.1868 | 0.1953 | 0.1306 | 0.2551 | 0.296 mV |
+| fast | -0.07 mV | 8.6 ns, 7.1 ns | 0.1563 | 0.1506 | 0.1465 | 0.1660 | 0.347 mV |
+| fast_wcs | -0.07 mV | 8.7 ns, 7.2 ns | 0.1563 | 0.1500 | 0.1465 | 0.1648 | |
+| fast_hot_low | -0.05 mV | 14.4 ns, 11.8 ns | 0.1672 | 0.1601 | 0.1502 | 0.1807 | |
+| slow_bcs | -0.02 mV | 132.1 ns, 104.1 ns | 0.1880 | 0.1961 | 0.1306 | 0.2576 | |
+
+- DRC is clean and LVS matches (44 devices, 10 ports). The block is 1559 um2 with 224.4 fF of
+  extracted wiring, against 1585 um2 and 229.6 fF for the first fix.
+- The planted schematic slip is still caught by LVS.
+- 30 mismatch samples at slow give an offset sigma of 2.82 mV (-4.1 to +5.6 mV), no wrong
+  decision and a slowest 50 mV decision of 131.0 ns. Every sample ran to its end. Samples 14 and
+  20 warned of a singular matrix at one operating point of the offset search and converged by
+  gmin stepping.
+- The weight at fast and fast_wcs, 0.156 against the 0.15 limit, is 0.004 lower than with the
+  first fix and is now the row's thinnest margin.
+
+The sigma is higher than the 2.13 mV that the CI run of commit 609564d gave with the first fix,
+but that difference is within the spread of the draws. Magic numbers the extracted devices in
+another order once the layout changes, so one seed does not give a device the same draw in both
+layouts. Further sets of 30 samples at slow (`--seed 1` and `--seed 2`) read:
+
+| layout | default seed | seed 1 | seed 2 |
+|---|---|---|---|
+| first fix | 2.13 mV (CI) | 3.22 mV | 2.25 mV |
+| second fix | 2.82 mV | | 2.87 mV |
+
+No set had a wrong decision, and the slowest 50 mV decision of all was 166.8 ns (second fix,
+seed 2).
+
+The figures come from these commands, after `make layout`:
+
+    signoff run signoff/comparator.toml -j 2 --out build/cmp
+    signoff sim signoff/bazel.toml comparator comparator_weight comparator_noise --corner tt,slow,fast --samples 0 -j 2 --out build/cmp-corners
+    signoff sim signoff/bazel.toml comparator_mismatch --corner slow --samples 30 -j 2 --out build/cmp-mismatch
+    signoff sim signoff/crossings/crossings.toml comparator comparator_weight --corner fast_wcs,fast_hot_low,slow_bcs --samples 0 -j 2 --out build/cross-cmp
+    signoff sim signoff/bazel.toml comparator_mismatch --corner slow --samples 30 --seed 2 -j 2 --out build/cmp-mismatch-seed2
+
+The first fix's wiring was read with `signoff run signoff/comparator.toml --only pex` on the
+layout of commit 609564d, and its two further sets of samples with the mismatch command above
+and `--seed 1` or `--seed 2` on the same layout.
