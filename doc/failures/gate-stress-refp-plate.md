@@ -25,83 +25,82 @@ nearest to 2 vdd at 0.65 V and 0 C (1.983 vdd).
 
 ## Fix
 integrator1 is signed off as drawn, so we hold the refp gates lower instead. The doubler's
-precharge length is now a parameter, lprecharge, 0.35 um by default. Once the high pump node
-is a threshold above the low one, the other precharge NMOS conducts, and its channel loads the
-high node like a capacitor to vdd. A longer device therefore takes more of the boost. The two
-doublers of the refp switches (dacpp and dacpn) take 6 um, which lowers their level by 1% of
-vdd at slow and by up to 5% at fast, where vdd less the threshold is largest. The other five
-doublers are unchanged.
+precharge length is a parameter, lprecharge, 0.35 um by default. Once the high pump node is a
+threshold above the low one, the other precharge NMOS conducts, and its channel loads the high
+node like a capacitor to vdd. A longer device therefore takes more of the boost, most at fast,
+where vdd less the threshold is largest. The two doublers of the refp switches (dacpp and dacpn)
+take 3 um, set once in circuit/modulator.sp. The other five doublers are unchanged.
 
 A refp switch needs far less than 2 vdd to stay off, since its source is at refp, which equals
-vdd. Its off-current at fast went from 4.6 to 4.4 pA. The weaker 6 um precharge costs little
-at slow, where the refp doublers' level fell by 0.019 of vdd and start-up still takes 2 cycles.
+vdd. The length was chosen from the runs below, on commit 3a94b60 with the parameter added, the
+length changed and without mismatch. The refp PMOS column is its worst gate-to-terminal voltage at 0 C, the
+held_refp_gate column is at 70 C, and the level is dacppb's at the end of its phase at fast.
 
-Two other ways were tried or weighed:
-- A MIM of 3 um sides from each pump node to vss gave about the same result, with 0.01 more
-  held level at fast. It needs a device that the other doublers leave out, and neither a size
-  of 0 (the mismatch models divide by it), nor m=0 (a floating node, which stops the benches
-  that start with uic), nor .if (the sign-off netlister moves it ahead of the devices) does
-  that.
+| precharge | refp PMOS, fast | refp PMOS, fast_wcs | gate_stress, fast | gate_stress, fast_wcs | held_refp_gate, fast | dacppb level, fast |
+|---|---|---|---|---|---|---|
+| 0.35 um | 1.3189 V | 1.3201 V | 1.3189 V | 1.3201 V | 1.7876 | 1.7828 |
+| 2 um | 1.3086 V | 1.3118 V | 1.3086 V | 1.3118 V | 1.7765 | 1.7718 |
+| 3 um | 1.3024 V | 1.3066 V | 1.3089 V | 1.3086 V | 1.7668 | 1.7656 |
+| 6 um | 1.2842 V | 1.2914 V | 1.3083 V | 1.3086 V | 1.7391 | 1.7480 |
+
+From 3 um on, the row is set by the ph2 doubler's level shifter. Its node lo peaks 14 mV above
+the doubler's boosted rail, and its input ph2 dips up to 18 mV below ground while lo is high, so
+a longer device buys nothing on the row. Commit 873ec26
+had used 6 um, which costs more than twice as much held level. doubler_level is set by ph1b and
+stays at 1.718 at fast for every length.
+
+Two other ways were tried or weighed for commit 873ec26:
+- A MIM of 3 um sides from each pump node to vss gave about the same result. It needs a device
+  that the other doublers leave out, and neither a size of 0 (the mismatch models divide by it),
+  nor m=0 (a floating node, which stops the benches that start with uic), nor .if (the sign-off
+  netlister moves it ahead of the devices) does that.
 - A smaller pump was not used, because the level after each DAC phase comes from sharing the
   pump with the gate load, and a smaller pump loses more there than on the held level.
 
-The worst device is now the ph2 doubler's level shifter. Its node lo rises about 14 mV above
-the boosted rail through the gate of xlsnl when ph2 rises, and reads 1.3084 V against its input
-at fast and 1.3086 V with wcs passives.
+## Withdrawn and restored
+The 6 um devices of commit 873ec26 were taken out in commit 286b19d, because three of six
+transistor runs of the whole modulator in two CI runs stopped with "timestep too small" on refp.
+The stops were a solver fault. A Newton iterate far out of range made the kit's PSP model take
+the square root of a small negative number in its junction recombination term, every later
+iterate was NaN, and refp was only the first free node that ngspice named. Every transient deck
+now runs with `.option klu`, which runs such decks through, and the benches' references carry
+2 pF of pad capacitance (commit b1a6580). The mend is back with 3 um (commit 45b5f01). The whole
+modulator bench was not run with it in this work.
 
 ## Results
-Before is commit 726fa5b, after is the same with the change. Every row ran without mismatch
-samples except doubler_boost, whose before figure is the CI figure in the Results section of the
-project overview.
-gate_stress, stack_middle_low and doubler_peak run at 0 C.
+All runs are on the circuits of commit 45b5f01, with integrator1 extracted, without mismatch
+except doubler_boost. gate_stress, stack_middle_low and doubler_peak run at 0 C.
 
-| row | corner | before | after |
-|---|---|---|---|
-| gate_stress (V) | fast, fast_wcs | 1.3189, 1.3201 | 1.3084, 1.3086 |
-| gate_stress (V) | fast_hot_low, slow_bcs | 1.2051, 1.2049 | 1.2051, 1.2049 |
-| worst refp PMOS (V) | fast, fast_wcs | 1.3189, 1.3201 | 1.2843, 1.2914 |
-| worst refp PMOS (V) | fast_hot_low, slow_bcs | 1.1149, 1.1148 | 1.0883, 1.0963 |
-| stack_middle_low (mV) | fast, fast_wcs | 51.46, 48.39 | 51.62, 48.58 |
-| stack_middle_low (mV) | fast_hot_low, slow_bcs | 52.10, 80.59 | 52.18, 80.73 |
-| held_refp_gate | tt, slow, fast | 1.8802, 1.9216, 1.7876 | 1.8623, 1.9104, 1.7391 |
-| held_refp_gate | fast_wcs, fast_hot_low, slow_bcs | 1.8005, 1.7878, 1.9127 | 1.7580, 1.7550, 1.8993 |
-| doubler_level | tt, slow, fast | 1.7878, 1.8039, 1.7182 | 1.7883, 1.8037, 1.7170 |
-| doubler_level | fast_wcs, fast_hot_low, slow_bcs | 1.7545, 1.7127, 1.7772 | 1.7548, 1.7129, 1.7775 |
-| dacppb level | fast, fast_hot_low | 1.7817, 1.7751 | 1.7471, 1.7444 |
-| doubler_boost, 30 samples | slow | 1.795 | 1.7950 |
-| doubler_peak (V) | tt, slow, fast | 1.1942, 1.1002, 1.2896 | 1.1824, 1.0924, 1.2681 |
-| doubler_peak (V) | fast_wcs, fast_hot_low, slow_bcs | 1.2908, 1.0917, 1.1003 | 1.2710, 1.0799, 1.0919 |
-| switch_leakage (nA) | fast, fast_wcs, fast_hot_low | 0.3165, 0.3165, 0.2879 | 0.3165, 0.3165, 0.2879 |
-| doubler_startup (cycles) | every corner | 2 | 2 |
-| dac_overlap (ns) | every corner | 0 | 0 |
-| refp_plate_error (mV) | slow | 0.002556 | 0.002556 |
+| row | tt | slow | fast | fast_wcs | fast_hot_low |
+|---|---|---|---|---|---|
+| gate_stress (V) | | | 1.3089 | 1.3086 | 1.2051 |
+| worst refp PMOS (V) | | | 1.3024 | 1.3066 | 1.1022 |
+| stack_middle_low (mV) | | | 47.98 | 45.22 | 50.31 |
+| held_refp_gate | 1.8746 | 1.9163 | 1.7668 | 1.7835 | 1.7749 |
+| doubler_level | 1.7883 | 1.8038 | 1.7183 | 1.7545 | 1.7126 |
+| dacppb, dacpnb level | 1.8431, 1.8431 | 1.8575, 1.8575 | 1.7656, 1.7651 | 1.7946, 1.7949 | 1.7591, 1.7594 |
+| doubler_peak (V) | | | 1.2753 | 1.2797 | 1.0812 |
+| doubler_startup (cycles) | 2 | 2 | 2 | 2 | 2 |
+| switch_leakage (nA) | 0.0068 | 0.00057 | 0.3165 | 0.3165 | 0.2879 |
+| dac_overlap (ns) | 0 | 0 | 0 | 0 | 0 |
 
-In the first gate_stress row the worst device changed from the refp PMOS to the ph2 doubler.
-At fast_hot_low and slow_bcs the row is set by a start-up switch of the bench. doubler_level and
-doubler_boost are set by ph1b, whose doubler did not change. The refp doublers still end their
-phase above it (1.744 against 1.713 at fast_hot_low), and ph1b's level moved by 0.0012 at most.
-The integrator bench drives the DAC switches from stand-in phases, so refp_plate_error cannot
-move. The clocking supply at tt rose from 150 to 154 nW, the charge of the longer gates.
+- At fast and fast_wcs the worst device is in the ph2 doubler (xlsnl at fast, xoutn at
+  fast_wcs). At fast_hot_low it is a start-up switch of the bench.
+- doubler_level is set by ph1b at every corner. The refp doublers end their phase 0.047 above
+  it at fast and at fast_hot_low.
+- doubler_boost, 30 mismatch samples at slow: 1.7945 at the least (sample 23), every sample run
+  to its end.
+- The refp switch's own off-current at fast is 4.5 pA.
 
 ## Commands
-The waveforms and the worst devices were read from each gate stress run's gate_stress.raw with
-the readers of scripts/gate_stress.py.
+The worst devices were read from each gate stress run's gate_stress.raw with the readers of
+scripts/gate_stress.py. The length runs changed lprecharge_refp in a working copy of
+circuit/modulator.sp, one length at a time, with the first command below (build/sweep-l0.35u,
+build/sweep-l2u, build/sweep-l3u and build/sweep-l6u).
 
 ```
-signoff sim signoff/bazel.toml gate_stress --corner fast -j 1
-signoff sim signoff/crossings/crossings.toml gate_stress --corner fast_wcs,fast_hot_low,slow_bcs -j 2
-signoff sim signoff/bazel.toml doubler switch_leakage --corner tt,slow,fast --samples 0 -j 2
-signoff sim signoff/crossings/crossings.toml doubler switch_leakage --corner fast_wcs,fast_hot_low,slow_bcs --samples 0 -j 2
-signoff sim signoff/bazel.toml doubler --corner slow -j 2
-signoff sim signoff/bazel.toml integrator --corner slow -j 1
+signoff sim signoff/crossings/crossings.toml gate_stress switch_leakage doubler --corner fast,fast_wcs --samples 0 -j 2 --out build/sweep-l3u
+signoff sim signoff/bazel.toml doubler -j 2 --out build/refp-doubler
+signoff sim signoff/bazel.toml switch_leakage gate_stress -j 2 --out build/refp-leak-stress
+signoff sim signoff/crossings/crossings.toml gate_stress doubler switch_leakage --corner fast_wcs,fast_hot_low --samples 0 -j 2 --out build/cross-refp
 ```
-
-## Withdrawn
-The 6 um precharge devices were taken out again in commit 286b19d. In the CI runs of commits
-640693f and a4e1a90, three of the six transistor runs of the whole modulator stopped with
-"timestep too small" on refp: the agreement runs at slow and at fast, and then, with refp and
-refn decoupled by 10 pF, the modulator bench at slow (the note Transistor runs stopped on refp).
-A copy of the agreement run at fast ran past its failing edge with 0.35 um. The refp doublers
-are back to 0.35 um, so gate_stress at ff, 0.65 V, 0 C with wcs passives is missed again
-(1.3201 V), and the row is listed in `signoff/pending`. A mend must hold the refp gates lower
-without the runs stopping, or cut the plate's kick.
