@@ -32,9 +32,10 @@ where vdd less the threshold is largest. The two doublers of the refp switches (
 take 3 um, set once in circuit/modulator.sp. The other five doublers are unchanged.
 
 A refp switch needs far less than 2 vdd to stay off, since its source is at refp, which equals
-vdd. The length was chosen from the runs below, on commit 3a94b60 with the parameter added, the
-length changed and without mismatch. The refp PMOS column is its worst gate-to-terminal voltage at 0 C, the
-held_refp_gate column is at 70 C, and the level is dacppb's at the end of its phase at fast.
+vdd. The length was chosen from the runs below, on commit 3a94b60 with the parameter added and
+the length changed, without mismatch. The refp PMOS column is the worst gate-to-terminal voltage
+of the four refp PMOS at 0 C, the held_refp_gate column is at 70 C, and the level is dacppb's at
+the end of its phase at fast.
 
 | precharge | refp PMOS, fast | refp PMOS, fast_wcs | gate_stress, fast | gate_stress, fast_wcs | held_refp_gate, fast | dacppb level, fast |
 |---|---|---|---|---|---|---|
@@ -45,9 +46,9 @@ held_refp_gate column is at 70 C, and the level is dacppb's at the end of its ph
 
 From 3 um on, the row is set by the ph2 doubler's level shifter. Its node lo peaks 14 mV above
 the doubler's boosted rail, and its input ph2 dips up to 18 mV below ground while lo is high, so
-a longer device buys nothing on the row. Commit 873ec26
-had used 6 um, which costs more than twice as much held level. doubler_level is set by ph1b and
-stays at 1.718 at fast for every length.
+a longer device buys nothing on the row. Commit 873ec26 had used 6 um, which costs more than
+twice as much held level. doubler_level is set by ph1b and stays at 1.718 at fast for every
+length.
 
 Two other ways were tried or weighed for commit 873ec26:
 - A MIM of 3 um sides from each pump node to vss gave about the same result. It needs a device
