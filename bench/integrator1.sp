@@ -259,6 +259,47 @@ if dead1 eq 1
   let gain_ratio = -1
 end
 
+* LOOP RATIO, A TO A OVER A WHOLE CYCLE
+* A[k+1] = alpha A[k] + beta W[k] + c_q, as the loop sees it. A kick that a plate gives C1 in
+* phase 1 and takes back in phase 2 moves B and so the ratio above, but cancels here. Differences
+* inside each hold give alpha and beta, the mean offsets of the two holds c1 and c0.
+let sxx = 0
+let sxy = 0
+let syy = 0
+let sxz = 0
+let syz = 0
+let k = 1
+while k <= 10
+  if k le 4 or k ge 7
+    let dx = a[k+1] - a[k]
+    let dy = w2[k+1] - w2[k]
+    let dz = a[k+2] - a[k+1]
+    let sxx = sxx + dx*dx
+    let sxy = sxy + dx*dy
+    let syy = syy + dy*dy
+    let sxz = sxz + dx*dz
+    let syz = syz + dy*dz
+  end
+  let k = k + 1
+end
+let loop_ratio = -1
+let det = sxx*syy - sxy*sxy
+if det gt 1e-6*sxx*syy
+  let alpha = (sxz*syy - syz*sxy)/det
+  let beta = (syz*sxx - sxz*sxy)/det
+  let c1 = 0
+  let c0 = 0
+  let k = 1
+  while k <= 5
+    let c1 = c1 + (a[k+1] - alpha*a[k] - beta*w2[k])/5
+    let c0 = c0 + (a[k+7] - alpha*a[k+6] - beta*w2[k+6])/5
+    let k = k + 1
+  end
+  if abs(c0 - c1) gt 1e-6
+    let loop_ratio = ((c1 + c0)/(2*u))/((c0 - c1)/(2*vs))
+  end
+end
+
 * CS2 KICK ON V1 IN PHASE 1
 * Fraction of (v1 - v2) lost by v1 when Cs2 connects, from the last held cycles.
 let cs2_kick = ((a[5] - b[5])/(a[5] - w2[5]) + (a[11] - b[11])/(a[11] - w2[11]))/2
@@ -271,9 +312,13 @@ if start_error gt 1e-3
   let stack_gain = 0
   let input_gain = 0
   let gain_ratio = 0
+  let loop_ratio = 0
+end
+if dead1 eq 1
+  let loop_ratio = -1
 end
 
-print start_error p1 stack_gain input_gain gain_ratio cs2_kick
+print start_error p1 stack_gain input_gain gain_ratio loop_ratio cs2_kick
 .endc
 
 .end

@@ -37,6 +37,16 @@ xmsvp sap_b ph2 vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 xmsmp sap_t ph2 sbp_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmsop sbp_t ph2 outp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* P SIDE REFERENCE CHARGE
+* In phase 1 k_p takes the n side's reference from san_b while sap_b holds the p side's, so Cr
+* holds r_n - r_p. In phase 2 k_p joins outp and sap_b goes to vcm, which puts that charge into
+* C1 with the reference's sign and no common mode. It makes up for the strays of the stack
+* middle node, which keep reference charge alone. k_p meets C1 only in phase 2.
+xcrp k_p sap_b cap_cmim w=2.85u l=2.85u       ; 12.6 fF, puts the extracted ratio at 0.99 to 1.00
+* Minimum switches, since the ph1 and ph2 doublers carry them. k_p settles within a few ns.
+xmkap k_p ph1 san_b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+xmkop k_p ph2 outp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+
 * N SIDE CAPACITORS
 xcsan san_t san_b cap_cmim w=14.14u l=14.14u
 xcsbn sbn_t sbn_b cap_cmim w=14.14u l=14.14u
@@ -56,5 +66,10 @@ xmrpbn sbn_b dacpn refp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 xmsvn san_b ph2 vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmsmn san_t ph2 sbn_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmson sbn_t ph2 outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* N SIDE REFERENCE CHARGE
+xcrn k_n san_b cap_cmim w=2.85u l=2.85u
+xmkan k_n ph1 sap_b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+xmkon k_n ph2 outn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
 
 .ends integrator1

@@ -79,18 +79,24 @@ TRACK_OF = {"sbp_t": 0, "sbp_b": 1, "sap_t": 0, "sap_b": 1,
 
 # Buses of the p half from the switch column towards the array. The n half mirrors them.
 # ph1 and ph2 keep an empty position on each side, since every fF on them loads a doubler.
+# san_b is the n half's a plate, which precharges k_p.
 BUSES = ["ph1", None, "inp", "refn", "dacnp", "vcm", None, "ph2", None, "refp", "dacpp", "vdd",
-         "vss", "outp", None, None, "sbp_t", "sbp_b", "sap_t", "sap_b"]
-GLOBAL_LINES = ["vdd", "refn", "ph1", "vcm", "refp", "ph2"]
+         "vss", "outp", None, None, "sbp_t", "sbp_b", "sap_t", "sap_b", "san_b"]
+# The a plates cross to the other half below the array, one position away from ph2 and far
+# from ph1. ph1 falls while the plates float after ph1e, so its kick would be sampled.
+GLOBAL_LINES = ["vdd", "refn", "ph1", "vcm", "refp", "ph2", None, "sap_b", "san_b"]
 ARRAY_X = BUS_X + (len(BUSES) - 1) * BUS_PITCH + BUS_WIDTH / 2 + BUS_CLEARANCE + PLATE_MARGIN
 
 # Switches of the p half as (row band, slot, kind, width, left, gate, right).
-# The phase switches sit lowest, so the ph1 and ph2 buses stay short.
+# The phase switches sit lowest, so the ph1 and ph2 buses stay short. The tap of the lowest
+# band goes below its first slot to make room for the two k_p switches.
 SWITCHES = [
     (0, 0, "nmos", "0.5u", "vcm", "ph2", "sap_b"),
     (0, 1, "nmos", "0.5u", "sbp_b", "ph2", "sap_t"),
     (0, 2, "nmos", "0.5u", "outp", "ph2", "sbp_t"),
-    (0, 3, "ptap1", None, "vss", None, None),
+    (0, 3, "nmos", "0.15u", "san_b", "ph1", "k_p"),
+    (0, 4, "nmos", "0.15u", "outp", "ph2", "k_p"),
+    (0, -1, "ptap1", None, "vss", None, None),
     (1, 0, "nmos", "0.6u", "inp", "ph1", "sap_t"),
     (1, 1, "nmos", "0.6u", "inp", "ph1", "sbp_t"),
     (1, 2, "ptap1", None, "vss", None, None),
@@ -104,12 +110,24 @@ SWITCHES = [
 WELL_BAND = 3
 
 P_NAMES = {"inn": "inp", "dacnn": "dacnp", "dacpn": "dacpp", "outn": "outp",
-           "san_t": "sap_t", "san_b": "sap_b", "sbn_t": "sbp_t", "sbn_b": "sbp_b"}
+           "san_t": "sap_t", "san_b": "sap_b", "sbn_t": "sbp_t", "sbn_b": "sbp_b", "k_n": "k_p"}
 N_NAMES = {p: n for n, p in P_NAMES.items()}
+OTHER = {**P_NAMES, **N_NAMES}
+
+# REFERENCE CHARGE
+# Cr lies in the channel under the dummy next to its switches, so k_p stays a few um long: a
+# route to the array centre carried more than Cr itself and lifted the common mode. k_p runs in
+# Metal4, over a sap_b strip inside the array.
+REFERENCE_SIDE = 2.85       # Cr, 12.6 fF with the kit's perimeter term
+REFERENCE_X = 6.5           # MIM left edge from the array's left edge
+REFERENCE_Y = PITCH_Y - 5.7
+TAP_X = 4.9                 # k_p tap from the array's left edge
+TAP_Y = PITCH_Y - 4.9       # 1.64 um of TopMetal1 space to the dummy below
+STRIP_HALF = 0.45
 
 
 def on_side(net, side):
-    return N_NAMES.get(net, net) if side == "n" else net
+    return OTHER.get(net, net) if side == "n" else net
 
 
 def side_of(net):
@@ -128,6 +146,7 @@ class Drawing:
         self.top = self.layout.create_cell("integrator1")
         self.width = 2 * ARRAY_X + (COLUMNS - 1) * PITCH_X + UNIT
         self.pins = {}
+        self.k_pads = {}
 
     def box(self, layer, x1, y1, x2, y2):
         shapes = self.top.shapes(self.layout.layer(*layer))
@@ -148,7 +167,7 @@ class Drawing:
         return x if side == "p" else self.width - x
 
     def bus(self, net, side):
-        return self.here(BUS_X + BUSES.index(P_NAMES.get(net, net)) * BUS_PITCH, side)
+        return self.here(BUS_X + BUSES.index(on_side(net, side)) * BUS_PITCH, side)
 
     def line(self, side, net, x, y):
         # Metal3 from a terminal to its bus, with the via at the bus
@@ -227,33 +246,84 @@ def draw_switches(drawing, side):
         w = float(width[:-1])
         drawing.pcell(kind, {"w": width, "l": "0.13u", "ng": "1"}, here(DEVICE_X), y0, mirror=flip)
 
+        # The PCell widens a finger under 0.3 um to 0.3 um at its contacts, which moves the gate
+        # and the drain right by 0.03 um and 0.06 um, and its gate contact must clear the pads.
+        narrow = w < 0.3
+        gate_x, drain_x = (0.435, 0.72) if narrow else (0.405, 0.66)
+        contact_y = y0 + (0.65 if narrow else w + 0.4)
+
         # Source and drain pads below the channel
-        for offset, net, drop in ((0.15, left, -0.9), (0.66, right, -1.5)):
+        for offset, net, drop in ((0.15, left, -0.9), (drain_x, right, -1.5)):
             x = here(DEVICE_X + offset)
             drawing.box(METAL1, x - 0.15, y0 + 0.1, x + 0.15, y0 - 0.4)
             drawing.square(VIA1, x, y0 - 0.2, VIA)
             drawing.box(METAL2, x - 0.1, y0 - 0.055, x + 0.1, y0 + drop - 0.145)
             drawing.square(VIA2, x, y0 + drop, VIA)
-            drawing.line(side, on_side(net, side), x, y0 + drop)
+            if net == "k_p":
+                drawing.box(METAL3, here(DEVICE_X + offset - 0.15), y0 + drop - 0.15, here(DEVICE_X + offset + 0.35),
+                            y0 + drop + 0.15)
+                drawing.square(VIA3, x, y0 + drop, VIA)
+                drawing.k_pads.setdefault(side, []).append((x, y0 + drop))
+            else:
+                drawing.line(side, on_side(net, side), x, y0 + drop)
 
         # Gate contact above the channel
-        x = here(DEVICE_X + 0.405)
-        drawing.box(GATPOLY, x - 0.065, y0 + w + 0.1, x + 0.065, y0 + w + 0.3)
-        drawing.square(GATPOLY, x, y0 + w + 0.4, 0.3)
-        drawing.square(CONT, x, y0 + w + 0.4, 0.16)
-        drawing.square(METAL1, x, y0 + w + 0.4, 0.3)
-        drawing.square(VIA1, x, y0 + w + 0.4, VIA)
-        drawing.box(METAL2, x - 0.1, y0 + w + 0.255, x + 0.1, y0 + w + 1.145)
-        drawing.square(VIA2, x, y0 + w + 1.0, VIA)
-        drawing.line(side, on_side(gate, side), x, y0 + w + 1.0)
+        x = here(DEVICE_X + gate_x)
+        drawing.box(GATPOLY, x - 0.065, contact_y - 0.3, x + 0.065, contact_y - 0.1)
+        drawing.square(GATPOLY, x, contact_y, 0.3)
+        drawing.square(CONT, x, contact_y, 0.16)
+        drawing.square(METAL1, x, contact_y, 0.3)
+        drawing.square(VIA1, x, contact_y, VIA)
+        drawing.box(METAL2, x - 0.1, contact_y - 0.145, x + 0.1, contact_y + 0.745)
+        drawing.square(VIA2, x, contact_y + 0.6, VIA)
+        drawing.line(side, on_side(gate, side), x, contact_y + 0.6)
 
     # Shared well of the refp switches and their tap
     band = WELL_BAND * PITCH_Y + SLOT_Y
     drawing.box(NWELL, here(DEVICE_X - 0.45), band - 0.45, here(DEVICE_X + 1.4), band + 2 * SLOT_PITCH + 1.3)
 
 
+def draw_reference_charge(drawing, side):
+    here = lambda x: drawing.here(x, side)
+
+    # Cr and its lower plate
+    x0 = ARRAY_X + REFERENCE_X
+    size = f"{REFERENCE_SIDE}u"
+    drawing.pcell("cmim", {"w": size, "l": size}, min(here(x0), here(x0 + REFERENCE_SIDE)), REFERENCE_Y)
+    drawing.box(METAL5, here(x0 - PLATE_MARGIN), REFERENCE_Y - PLATE_MARGIN,
+                here(x0 + REFERENCE_SIDE + PLATE_MARGIN), REFERENCE_Y + REFERENCE_SIDE + PLATE_MARGIN)
+
+    # Top plate down to Metal4, as in a unit's top tap
+    tap_x = here(ARRAY_X + TAP_X)
+    drawing.box(TOPMETAL1, here(ARRAY_X + TAP_X - 0.82), TAP_Y - 0.82, here(x0 + REFERENCE_SIDE - 0.2), TAP_Y + 0.82)
+    drawing.square(TOPVIA1, tap_x, TAP_Y, 0.42)
+    drawing.box(METAL5, tap_x - 0.31, TAP_Y - 0.79, tap_x + 0.31, TAP_Y + 0.33)
+    drawing.square(VIA4, tap_x, TAP_Y - 0.495, VIA)
+
+    # k_p in Metal4 from both switches to the tap
+    pads = sorted(drawing.k_pads[side], key=lambda pad: pad[1])
+    (x1, y1), (x2, y2) = pads[0], pads[-1]
+    drawing.box(METAL4, x1 - 0.15, y1 - 0.15, x1 + 0.15, y2 + 0.15)
+    drawing.box(METAL4, x2, y2 - 0.15, tap_x, y2 + 0.15)
+    drawing.box(METAL4, tap_x - 0.15, y2 - 0.15, tap_x + 0.15, TAP_Y - 0.35)
+
+    # sap_b strip under k_p inside the array, up to the plate
+    plate = on_side("sap_b", side)
+    bus = drawing.bus(plate, side)
+    contact = here(x0 - 0.2)
+    drawing.box(METAL3, here(BUS_X + BUSES.index("sap_b") * BUS_PITCH - 0.15), y2 - STRIP_HALF, here(x0 - 0.05),
+                y2 + STRIP_HALF)
+    drawing.square(VIA2, bus, y2, VIA)
+    drawing.pins.setdefault((side, plate), []).append(y2)
+    drawing.square(VIA3, contact, y2, VIA)
+    drawing.square(METAL4, contact, y2, 0.4)
+    drawing.square(VIA4, contact, y2, VIA)
+
+
 def draw_global_lines(drawing):
     for index, net in enumerate(GLOBAL_LINES):
+        if net is None:
+            continue
         y = GLOBAL_Y - index * GLOBAL_PITCH
         left, right = drawing.bus(net, "p"), drawing.bus(net, "n")
         drawing.box(METAL3, left - 0.15, y - TRACK_WIDTH / 2, right + 0.15, y + TRACK_WIDTH / 2)
@@ -277,6 +347,7 @@ def main():
     draw_tracks(drawing, taps)
     for side in ("p", "n"):
         draw_switches(drawing, side)
+        draw_reference_charge(drawing, side)
     draw_global_lines(drawing)
     draw_buses(drawing)
 
