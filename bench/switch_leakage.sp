@@ -2,7 +2,7 @@ switch leakage: every booster-driven switch of integrator1 held off by its doubl
 
 * Device sizes follow circuit/integrator1.sp. The p and n sides use identical devices, so one
 * side is shown, with both off orientations of each switch where the worse one is not obvious.
-.param win=0.6u wrefn=0.3u wrefp=0.5u wstack=0.5u
+.param win=0.6u wrefn=0.3u wrefp=0.5u wstack=0.5u wk=0.15u
 
 * SUPPLY AND NODES
 * Input extremes are vdd/2 +- vdd/4. Plates are taken over 0 to vdd, the range they hold
@@ -90,6 +90,28 @@ vao2 lo ao2 0
 vpo2 top po2 0
 xmo2 po2 gstack ao2 0 sg13_lv_nmos w={wstack} l=0.13u ng=1 as={wstack*0.34u} ad={wstack*0.34u} ps={2*(wstack+0.34u)} pd={2*(wstack+0.34u)}
 
+* K PRECHARGE SWITCH, K AT C1'S TOP LEVEL AGAINST THE OTHER A PLATE AT VCM
+* In phase 2 k_p sits at outp and san_b at vcm. The drawn finger is widened to 0.3 um at its
+* contacts, hence the junction areas.
+vak1 vcm ak1 0
+vpk1 top pk1 0
+xmk1 pk1 gin ak1 0 sg13_lv_nmos w={wk} l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+
+* K PRECHARGE SWITCH, K AT C1'S BOTTOM LEVEL AGAINST VCM
+vak2 vcm ak2 0
+vpk2 bot pk2 0
+xmk2 pk2 gin ak2 0 sg13_lv_nmos w={wk} l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+
+* K OUTPUT SWITCH, K AT REFP AGAINST C1 AT 0
+vak3 top ak3 0
+vpk3 bot pk3 0
+xmk3 pk3 gstack ak3 0 sg13_lv_nmos w={wk} l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+
+* K OUTPUT SWITCH, K AT REFN AGAINST C1 AT VDD
+vak4 bot ak4 0
+vpk4 top pk4 0
+xmk4 pk4 gstack ak4 0 sg13_lv_nmos w={wk} l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+
 * KLU, since a Newton iterate far out of range can make the PSP model return NaN and stop
 * the run with "timestep too small" (the modulator bench has the case).
 .option klu
@@ -102,7 +124,7 @@ let last = length(time) - 1
 
 * Each switch is read at its driving node and at its plate, and the larger is kept, since the
 * plate side also carries the junction leakage.
-let leak = vector(20)
+let leak = vector(28)
 let leak[0] = abs(i(vain1)[last])
 let leak[1] = abs(i(vpin1)[last])
 let leak[2] = abs(i(vain2)[last])
@@ -123,6 +145,14 @@ let leak[16] = abs(i(vao1)[last])
 let leak[17] = abs(i(vpo1)[last])
 let leak[18] = abs(i(vao2)[last])
 let leak[19] = abs(i(vpo2)[last])
+let leak[20] = abs(i(vak1)[last])
+let leak[21] = abs(i(vpk1)[last])
+let leak[22] = abs(i(vak2)[last])
+let leak[23] = abs(i(vpk2)[last])
+let leak[24] = abs(i(vak3)[last])
+let leak[25] = abs(i(vpk3)[last])
+let leak[26] = abs(i(vak4)[last])
+let leak[27] = abs(i(vpk4)[last])
 let leak = 1e9*leak
 let part = leak[0,3]
 let input_na = vecmax(part)
@@ -136,7 +166,11 @@ let part = leak[12,15]
 let stack_middle_na = vecmax(part)
 let part = leak[16,19]
 let stack_out_na = vecmax(part)
-let part = leak[0,19]
+let part = leak[20,23]
+let k_precharge_na = vecmax(part)
+let part = leak[24,27]
+let k_out_na = vecmax(part)
+let part = leak[0,27]
 let leak_na = vecmax(part)
 if time[last] lt 156.24e-6
   let leak_na = 1e6
@@ -160,7 +194,7 @@ meas tran held_fifth_v min v(grefp) from=15.625u to=19.53125u
 meas tran held_last_v min v(grefp) from=152.34375u to=156.25u
 let held_ratio = held_last_v/supply
 let held_droop_mv = 1e3*(held_fifth_v - held_last_v)
-print input_na refn_na refp_na stack_vcm_na stack_middle_na stack_out_na leak_na gate_nmos_v gate_pmos_v
+print input_na refn_na refp_na stack_vcm_na stack_middle_na stack_out_na k_precharge_na k_out_na leak_na gate_nmos_v gate_pmos_v
 print held_ratio held_droop_mv
 .endc
 

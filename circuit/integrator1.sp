@@ -46,6 +46,9 @@ xcrp k_p sap_b cap_cmim w=2.85u l=2.85u       ; 12.6 fF, puts the extracted rati
 * Minimum switches, since the ph1 and ph2 doublers carry them. k_p settles within a few ns.
 xmkap k_p ph1 san_b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
 xmkop k_p ph2 outp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+* Ballast on sap_b. The plate floats light from ph1e to ph2, and the fall of ph1 couples through
+* k_p into it, which took it 5 mV lower below ground against its refp switch's boosted gate.
+xcbp vss sap_b cap_cmim w=2.5u l=2.5u         ; 9.8 fF, the plate's own strays are about 30 fF
 
 * N SIDE CAPACITORS
 xcsan san_t san_b cap_cmim w=14.14u l=14.14u
@@ -71,5 +74,6 @@ xmson sbn_t ph2 outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 xcrn k_n san_b cap_cmim w=2.85u l=2.85u
 xmkan k_n ph1 sap_b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
 xmkon k_n ph2 outn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
+xcbn vss san_b cap_cmim w=2.5u l=2.5u
 
 .ends integrator1

@@ -5,9 +5,9 @@
 
 * DOUBLER PUMP SIZES
 * Set here once. The doubler and switch leakage benches take the same values.
-.param cpump_ph1 = 16u    ; 4 input switches of 0.6 um and 2 Cs2 switches of 0.3 um
+.param cpump_ph1 = 16u    ; 4 input switches of 0.6 um, 2 Cs2 switches of 0.3 um, 2 k switches of 0.15 um
 .param cpump_ph1e = 14u   ; 2 Cs2 plate switches of 0.3 um
-.param cpump_ph2 = 18u    ; 6 stack switches of 0.5 um and 4 Cs2 switches of 0.3 um
+.param cpump_ph2 = 18u    ; 6 stack switches of 0.5 um, 4 Cs2 switches of 0.3 um, 2 k switches of 0.15 um
 .param cpump_dac = 15u    ; 2 refn NMOS of 0.3 um or 2 refp PMOS of 0.5 um
 
 .subckt modulator inp inn refp refn vcm clk bit_logic clk_logic vdd vdd_logic vss

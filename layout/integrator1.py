@@ -117,13 +117,19 @@ OTHER = {**P_NAMES, **N_NAMES}
 # REFERENCE CHARGE
 # Cr lies in the channel under the dummy next to its switches, so k_p stays a few um long: a
 # route to the array centre carried more than Cr itself and lifted the common mode. k_p runs in
-# Metal4, over a sap_b strip inside the array.
+# Metal4, over a sap_b strip inside the array. Beside Cr, on the same lower plate, a ballast
+# ties the a plate to vss.
 REFERENCE_SIDE = 2.85       # Cr, 12.6 fF with the kit's perimeter term
 REFERENCE_X = 6.5           # MIM left edge from the array's left edge
 REFERENCE_Y = PITCH_Y - 5.7
 TAP_X = 4.9                 # k_p tap from the array's left edge
 TAP_Y = PITCH_Y - 4.9       # 1.64 um of TopMetal1 space to the dummy below
 STRIP_HALF = 0.45
+K_RISER_X = 0.3             # k_p's Metal4 between its two switches, outside the switch column
+TRUNK_Y = PITCH_Y - 5.7     # k_p's Metal4 towards Cr, clear of the channel tracks of the row above
+BALLAST_SIDE = 2.5          # 9.8 fF from the a plate to vss
+BALLAST_X = 11.15
+BALLAST_TAP_X = 15.2
 
 
 def on_side(net, side):
@@ -257,15 +263,20 @@ def draw_switches(drawing, side):
             x = here(DEVICE_X + offset)
             drawing.box(METAL1, x - 0.15, y0 + 0.1, x + 0.15, y0 - 0.4)
             drawing.square(VIA1, x, y0 - 0.2, VIA)
+            if net == "k_p":
+                # k_p leaves in Metal4 straight from its pad. A Metal2 drop beside the ph1 bus
+                # coupled it to ph1, whose fall then pulled the floating a plates below ground.
+                pad_y = y0 - 0.27
+                left_x, right_x = here(DEVICE_X + offset - 0.15), here(DEVICE_X + offset + 0.35)
+                drawing.box(METAL2, left_x, pad_y - 0.15, right_x, y0 - 0.05)
+                drawing.box(METAL3, left_x, pad_y - 0.15, right_x, pad_y + 0.15)
+                drawing.square(VIA2, here(DEVICE_X + offset + 0.2), pad_y, VIA)
+                drawing.square(VIA3, x, pad_y, VIA)
+                drawing.k_pads.setdefault(side, []).append((x, pad_y))
+                continue
             drawing.box(METAL2, x - 0.1, y0 - 0.055, x + 0.1, y0 + drop - 0.145)
             drawing.square(VIA2, x, y0 + drop, VIA)
-            if net == "k_p":
-                drawing.box(METAL3, here(DEVICE_X + offset - 0.15), y0 + drop - 0.15, here(DEVICE_X + offset + 0.35),
-                            y0 + drop + 0.15)
-                drawing.square(VIA3, x, y0 + drop, VIA)
-                drawing.k_pads.setdefault(side, []).append((x, y0 + drop))
-            else:
-                drawing.line(side, on_side(net, side), x, y0 + drop)
+            drawing.line(side, on_side(net, side), x, y0 + drop)
 
         # Gate contact above the channel
         x = here(DEVICE_X + gate_x)
@@ -286,12 +297,24 @@ def draw_switches(drawing, side):
 def draw_reference_charge(drawing, side):
     here = lambda x: drawing.here(x, side)
 
-    # Cr and its lower plate
+    # Cr and the a-plate ballast on one lower plate
     x0 = ARRAY_X + REFERENCE_X
-    size = f"{REFERENCE_SIDE}u"
-    drawing.pcell("cmim", {"w": size, "l": size}, min(here(x0), here(x0 + REFERENCE_SIDE)), REFERENCE_Y)
+    x1 = ARRAY_X + BALLAST_X
+    for x, side_length in ((x0, REFERENCE_SIDE), (x1, BALLAST_SIDE)):
+        size = f"{side_length}u"
+        drawing.pcell("cmim", {"w": size, "l": size}, min(here(x), here(x + side_length)), REFERENCE_Y)
     drawing.box(METAL5, here(x0 - PLATE_MARGIN), REFERENCE_Y - PLATE_MARGIN,
-                here(x0 + REFERENCE_SIDE + PLATE_MARGIN), REFERENCE_Y + REFERENCE_SIDE + PLATE_MARGIN)
+                here(x1 + BALLAST_SIDE + PLATE_MARGIN), REFERENCE_Y + REFERENCE_SIDE + PLATE_MARGIN)
+
+    # Ballast top plate down to the vss track of the channel
+    ballast_x = here(ARRAY_X + BALLAST_TAP_X)
+    vss_y = PITCH_Y + TRACK_Y - TRACK_OF["vss"] * TRACK_PITCH
+    drawing.box(TOPMETAL1, here(x1 + 0.2), TAP_Y - 0.82, here(ARRAY_X + BALLAST_TAP_X + 0.82), TAP_Y + 0.82)
+    drawing.square(TOPVIA1, ballast_x, TAP_Y, 0.42)
+    drawing.box(METAL5, ballast_x - 0.31, TAP_Y - 0.79, ballast_x + 0.31, TAP_Y + 0.33)
+    drawing.square(VIA4, ballast_x, TAP_Y - 0.495, VIA)
+    drawing.box(METAL4, ballast_x - STUB_WIDTH / 2, TAP_Y - 0.64, ballast_x + STUB_WIDTH / 2, vss_y + 0.145)
+    drawing.square(VIA3, ballast_x, vss_y, VIA)
 
     # Top plate down to Metal4, as in a unit's top tap
     tap_x = here(ARRAY_X + TAP_X)
@@ -300,24 +323,27 @@ def draw_reference_charge(drawing, side):
     drawing.box(METAL5, tap_x - 0.31, TAP_Y - 0.79, tap_x + 0.31, TAP_Y + 0.33)
     drawing.square(VIA4, tap_x, TAP_Y - 0.495, VIA)
 
-    # k_p in Metal4 from both switches to the tap
-    pads = sorted(drawing.k_pads[side], key=lambda pad: pad[1])
-    (x1, y1), (x2, y2) = pads[0], pads[-1]
-    drawing.box(METAL4, x1 - 0.15, y1 - 0.15, x1 + 0.15, y2 + 0.15)
-    drawing.box(METAL4, x2, y2 - 0.15, tap_x, y2 + 0.15)
-    drawing.box(METAL4, tap_x - 0.15, y2 - 0.15, tap_x + 0.15, TAP_Y - 0.35)
+    # k_p in Metal4 from both switches to the tap, with the riser between them left of the
+    # column, away from the ph1 bus and the gate contacts
+    riser = here(K_RISER_X)
+    ys = [y for _, y in drawing.k_pads[side]] + [TRUNK_Y]
+    drawing.box(METAL4, riser - 0.15, min(ys) - 0.15, riser + 0.15, max(ys) + 0.15)
+    for x, y in drawing.k_pads[side]:
+        drawing.box(METAL4, riser, y - 0.15, x + (0.15 if side == "p" else -0.15), y + 0.15)
+    drawing.box(METAL4, riser, TRUNK_Y - 0.15, tap_x, TRUNK_Y + 0.15)
+    drawing.box(METAL4, tap_x - 0.15, TRUNK_Y - 0.15, tap_x + 0.15, TAP_Y - 0.35)
 
     # sap_b strip under k_p inside the array, up to the plate
     plate = on_side("sap_b", side)
     bus = drawing.bus(plate, side)
     contact = here(x0 - 0.2)
-    drawing.box(METAL3, here(BUS_X + BUSES.index("sap_b") * BUS_PITCH - 0.15), y2 - STRIP_HALF, here(x0 - 0.05),
-                y2 + STRIP_HALF)
-    drawing.square(VIA2, bus, y2, VIA)
-    drawing.pins.setdefault((side, plate), []).append(y2)
-    drawing.square(VIA3, contact, y2, VIA)
-    drawing.square(METAL4, contact, y2, 0.4)
-    drawing.square(VIA4, contact, y2, VIA)
+    drawing.box(METAL3, here(BUS_X + BUSES.index("sap_b") * BUS_PITCH - 0.15), TRUNK_Y - STRIP_HALF,
+                here(x0 - 0.05), TRUNK_Y + STRIP_HALF)
+    drawing.square(VIA2, bus, TRUNK_Y, VIA)
+    drawing.pins.setdefault((side, plate), []).append(TRUNK_Y)
+    drawing.square(VIA3, contact, TRUNK_Y, VIA)
+    drawing.square(METAL4, contact, TRUNK_Y, 0.4)
+    drawing.square(VIA4, contact, TRUNK_Y, VIA)
 
 
 def draw_global_lines(drawing):

@@ -47,6 +47,15 @@ def test_capacitors_of_integrator1_alone():
     assert cs == pytest.approx(1.5e-15 * 100 + 40e-18 * 40)
 
 
+def test_reference_charge_capacitors_are_neither_c1_nor_cs(tmp_path):
+    text = open(NETLIST).read()
+    assert "X16 k_p sap_b cap_cmim" in text and "X17 k_n san_b cap_cmim" in text
+    without = tmp_path / "without.spice"
+    without.write_text("\n".join(line for line in text.split("\n") if " k_" not in line))
+    assert characterise.integrator_capacitors(NETLIST, 1.5e-15) == \
+        pytest.approx(characterise.integrator_capacitors(str(without), 1.5e-15))
+
+
 @pytest.mark.parametrize("smaller", ["outp", "outn"])
 def test_smaller_side_of_c1_is_taken(tmp_path, smaller):
     text = open(NETLIST).read()

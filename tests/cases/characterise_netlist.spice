@@ -18,5 +18,7 @@ X12 sap_t sap_b cap_cmim l=10u w=10u
 X13 sbp_t sbp_b cap_cmim l=10u w=10u
 X14 san_t san_b cap_cmim l=10u w=10u
 X15 sbn_t sbn_b cap_cmim l=10u w=10u
+X16 k_p sap_b cap_cmim l=2.85u w=2.85u
+X17 k_n san_b cap_cmim l=2.85u w=2.85u
 XN0 sap_t ph1 inp vss sg13_lv_nmos w=0.6u l=0.13u
 .ends integrator1
