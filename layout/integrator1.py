@@ -119,7 +119,7 @@ OTHER = {**P_NAMES, **N_NAMES}
 # route to the array centre carried more than Cr itself and lifted the common mode. k_p runs in
 # Metal4, over a sap_b strip inside the array. Beside Cr, on the same lower plate, a ballast
 # ties the a plate to vss.
-REFERENCE_SIDE = 2.85       # Cr, 12.6 fF with the kit's perimeter term
+REFERENCE_SIDE = 2.75       # Cr, 11.8 fF with the kit's perimeter term
 REFERENCE_X = 6.5           # MIM left edge from the array's left edge
 REFERENCE_Y = PITCH_Y - 5.7
 TAP_X = 4.9                 # k_p tap from the array's left edge

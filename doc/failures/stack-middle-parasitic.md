@@ -26,5 +26,5 @@ value, and the model must carry stack_gain and input_gain apart.
 The gains are now matched by design. Each side has a capacitor Cr from a node k to its own a
 plate. In phase 1 k takes the other side's reference, so Cr holds the difference of the two
 references, and in phase 2 k joins the output while the a plate goes to vcm. This adds charge
-with the reference's sign and no common mode to C1. With Cr of 12.6 fF the extracted ratio
-reads 0.989 to 1.001 over tt, slow and fast, and 1.000 to 1.010 from one phase 2 to the next.
+with the reference's sign and no common mode to C1. With Cr of 11.8 fF the extracted ratio
+reads 0.994 to 1.005 over tt, slow and fast, and 1.004 to 1.016 from one phase 2 to the next.
