@@ -47,11 +47,12 @@ def test_capacitors_of_integrator1_alone():
     assert cs == pytest.approx(1.5e-15 * 100 + 40e-18 * 40)
 
 
-def test_reference_charge_capacitors_are_neither_c1_nor_cs(tmp_path):
+def test_reference_charge_and_ballast_capacitors_are_neither_c1_nor_cs(tmp_path):
     text = open(NETLIST).read()
-    assert "X16 k_p sap_b cap_cmim" in text and "X17 k_n san_b cap_cmim" in text
+    added = ("X16 k_p sap_b", "X17 k_n san_b", "X18 vss sap_b", "X19 vss san_b")
+    assert all(f"{line} cap_cmim" in text for line in added)
     without = tmp_path / "without.spice"
-    without.write_text("\n".join(line for line in text.split("\n") if " k_" not in line))
+    without.write_text("\n".join(line for line in text.split("\n") if not line.startswith(added)))
     assert characterise.integrator_capacitors(NETLIST, 1.5e-15) == \
         pytest.approx(characterise.integrator_capacitors(str(without), 1.5e-15))
 

@@ -18,7 +18,9 @@ X12 sap_t sap_b cap_cmim l=10u w=10u
 X13 sbp_t sbp_b cap_cmim l=10u w=10u
 X14 san_t san_b cap_cmim l=10u w=10u
 X15 sbn_t sbn_b cap_cmim l=10u w=10u
-X16 k_p sap_b cap_cmim l=2.85u w=2.85u
-X17 k_n san_b cap_cmim l=2.85u w=2.85u
+X16 k_p sap_b cap_cmim l=2.75u w=2.75u
+X17 k_n san_b cap_cmim l=2.75u w=2.75u
+X18 vss sap_b cap_cmim l=2.5u w=2.5u
+X19 vss san_b cap_cmim l=2.5u w=2.5u
 XN0 sap_t ph1 inp vss sg13_lv_nmos w=0.6u l=0.13u
 .ends integrator1
