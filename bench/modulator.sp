@@ -72,19 +72,15 @@ xhold2p start2p hold xdut.v2p 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 xhold2n start2n hold xdut.v2n 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SOLVER
-* trtol at 25 instead of 7 lets the edges take larger steps while reltol still sets Newton's
-* convergence on the integrator charges. It saves a third of the Newton iterations. Looser
-* truncation let the comparator decide against the sign of inputs of several mV, though every
-* decision stayed valid and the density within a count. chgtol at 0.1 pC did so in up to 45 of
-* 256 decisions and raised the rms of v1 by 6%. trtol 40, chgtol 0.2 pC, vntol 10 uV, abstol
-* 100 pA and a 1 us step limit each stopped some run with "timestep too small" on refp.
-.option trtol=25
-
-* KLU instead of the default sparse solver. Runs at slow and fast stopped with "timestep too small
-* ... trouble with node refp", and refp was not at fault: a Newton iterate far outside the
-* physical range made the kit's PSP model take the square root of a small negative number in its
-* junction recombination term, every later iterate was NaN, and refp is the first free node. With
-* KLU the same decks ran through.
+* KLU, trtol 15 and a 1 TOhm shunt on every node. A Newton iterate far outside the physical
+* range can make the kit's PSP model take the square root of a negative number, after which every
+* iterate is NaN and the run stops with "timestep too small" on the first free node (refp). Which
+* edge meets such an iterate moves with every setting: at slow, KLU with trtol 25 stopped two
+* decks, trtol 15 alone one of them, and the three together ran both through. trtol 15 gives the
+* density and rms of v1 of trtol 7 at 0.8 times its Newton iterations, where trtol 25 read the
+* rms of v1 11 to 18% high. The shunt draws under 1 pA from any node. Looser settings (trtol 40,
+* chgtol 0.2 pC, vntol 10 uV, abstol 100 pA, a 1 us step limit) each stopped some run.
+.option trtol=15 rshunt=1e12
 .option klu
 
 .control
