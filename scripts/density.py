@@ -28,8 +28,13 @@ def read_waves(path):
                 raise DataError(f"{path}:{number}: not a number: {line.strip()}")
             if not (values[0] == values[2] == values[4]):
                 raise DataError(f"{path}:{number}: the three time columns differ")
-            if times and values[0] <= times[-1]:
-                raise DataError(f"{path}:{number}: time does not increase")
+            if times and values[0] < times[-1]:
+                raise DataError(f"{path}:{number}: time goes back")
+
+            # Time points closer than the printed digits repeat a time stamp, so the later
+            # point replaces the earlier one.
+            if times and values[0] == times[-1]:
+                times.pop(), clk.pop(), q.pop(), valid.pop()
             times.append(values[0])
             clk.append(values[1])
             q.append(values[3])

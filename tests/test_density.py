@@ -134,3 +134,20 @@ def test_supply_needed(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "w.txt")],
                             capture_output=True, text=True, env=environment)
     assert result.returncode == 2
+
+
+def test_repeated_time_stamp_keeps_the_later_point(tmp_path):
+    path = tmp_path / "repeat.txt"
+    rows = [(0.0, 0.0, 0.0, 0.0), (1e-9, 0.6, 0.1, 0.0), (1e-9, 0.6, 0.5, 0.0), (2e-9, 0.6, 0.6, 0.6)]
+    path.write_text("".join(f" {t:.10e} {c:.6e} {t:.10e} {q:.6e} {t:.10e} {v:.6e}\n" for t, c, q, v in rows))
+    times, clk, q, valid = density.read_waves(str(path))
+    assert times == [0.0, 1e-9, 2e-9]
+    assert q == [0.0, 0.5, 0.6]
+
+
+def test_time_going_back_fails(tmp_path):
+    path = tmp_path / "back.txt"
+    rows = [(0.0, 0.0, 0.0, 0.0), (2e-9, 0.6, 0.1, 0.0), (1e-9, 0.6, 0.5, 0.0)]
+    path.write_text("".join(f" {t:.10e} {c:.6e} {t:.10e} {q:.6e} {t:.10e} {v:.6e}\n" for t, c, q, v in rows))
+    with pytest.raises(density.DataError):
+        density.read_waves(str(path))
