@@ -134,6 +134,10 @@ let threshold = $vhalf
 let low = -0.064
 let high = 0.064
 let step = 0
+
+* A step that stops on a NaN iterate from the PSP model is run again once with the trapezoidal
+* rule, which takes other iterates. A step that stops twice voids the search.
+let stops = 0
 while step < 9
   let middle = (low + high)/2
   let shift = 0.025 + middle/2
@@ -141,6 +145,16 @@ while step < 9
   alter vsearchn dc = -shift
   destroy all
   tran 10n 3.95u
+  if time[length(time) - 1] lt 3.949u
+    echo "solver_retry: search step stopped, run again with the trapezoidal rule"
+    destroy all
+    option method=trap
+    tran 10n 3.95u
+    option method=gear
+    if time[length(time) - 1] lt 3.949u
+      let stops = stops + 1
+    end
+  end
   let qread = 0
   meas tran qread find v(q) at=3.9u
   if qread > threshold
@@ -152,6 +166,9 @@ while step < 9
 end
 let offset_mv = (low + high)/2*1e3
 if low < -0.0639 or high > 0.0639
+  let offset_mv = 1e3
+end
+if stops > 0
   let offset_mv = 1e3
 end
 print offset_mv

@@ -107,6 +107,11 @@ let cell = 0.2/4096
 let edge = 0.2u
 let drift = 0
 let late_steps = 0
+
+* A step that stops on a NaN iterate from the PSP model is run again once with the trapezoidal
+* rule, which takes other iterates. A step that stops twice voids every case.
+let retries = 0
+let stops = 0
 let case = 0
 while case < case_count
   let low = -0.1
@@ -143,6 +148,17 @@ while case < case_count
     * from its trip.
     destroy all
     tran 10n 1u
+    if time[length(time) - 1] lt 0.999u
+      echo "solver_retry: search step stopped, run again with the trapezoidal rule"
+      let retries = retries + 1
+      destroy all
+      option method=trap
+      tran 10n 1u
+      option method=gear
+      if time[length(time) - 1] lt 0.999u
+        let stops = stops + 1
+      end
+    end
     let idle = time lt edge
     let moved = vecmax(abs(v(in2p) - v(in2p)[0])*idle)
     let moved = moved + vecmax(abs(v(in2n) - v(in2n)[0])*idle)
@@ -164,6 +180,17 @@ while case < case_count
       let late_steps = late_steps + 1
       destroy all
       tran 10n 2.15u
+      if time[length(time) - 1] lt 2.149u
+        echo "solver_retry: search step stopped, run again with the trapezoidal rule"
+        let retries = retries + 1
+        destroy all
+        option method=trap
+        tran 10n 2.15u
+        option method=gear
+        if time[length(time) - 1] lt 2.149u
+          let stops = stops + 1
+        end
+      end
       set read_time = 2.1u
     end
     let qread = 0
@@ -190,6 +217,11 @@ let input_drift_uv = 1e6*drift
 if drift > 1e-6
   let trip[0] = 1
 end
+if stops > 0
+  let trip[0] = 1
+end
+let solver_retries = retries
+let solver_stops = stops
 
 * WEIGHTS
 let weight = (trip[1] - trip[0])/0.04
@@ -214,7 +246,7 @@ if failed > 0
 end
 let trip_mv = 1e3*trip
 print trip_mv
-print input_drift_uv late_steps
+print input_drift_uv late_steps solver_retries solver_stops
 print weight weight_full offset_mv
 if case_count gt 7
   print weight_cm_up weight_cm_down

@@ -90,6 +90,17 @@ save v(clk) v(xdut.q) v(xdut.valid) v(vdd) v(refp_src) v(vcm_src) v(vdd_logic) v
 + i(vdd) i(vrefp) i(vrefn) i(vvcm) i(vlogic)
 tran 10n $&run_end 0 50n uic
 
+* SECOND ATTEMPT
+* A run that meets a NaN iterate stops short of run_end. It is run again once at the default
+* trtol, which takes other iterates, and the log says so. A second stop fails the measures below.
+let reached = time[length(time) - 1]
+if reached lt run_end - 1e-9
+  echo "solver_retry: stopped at $&reached s, run again with trtol 7"
+  destroy all
+  option trtol=7
+  tran 10n $&run_end 0 50n uic
+end
+
 * BITSTREAM
 * Settling and counted cycles, read by scripts/modulator_bench.py.
 wrdata modulator_waves.txt v(clk) v(xdut.q) v(xdut.valid)

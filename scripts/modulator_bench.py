@@ -95,10 +95,19 @@ def read_log(path, dc):
         raise BenchError(f"{path}: no such file")
     with open(path, errors="replace") as handle:
         text = handle.read()
+    # A stop is allowed only where the deck ran the transient again.
+    stops = retries = 0
     for line in text.splitlines():
         lowered = line.strip().lower()
-        if lowered.startswith("error") or "timestep too small" in lowered or "simulation interrupted" in lowered:
+        if lowered.startswith("error") or "simulation interrupted" in lowered:
             raise BenchError(f"{path}: {line.strip()}")
+        if "timestep too small" in lowered:
+            stops += 1
+            last_stop = line.strip()
+        if lowered.startswith("solver_retry:"):
+            retries += 1
+    if stops > retries:
+        raise BenchError(f"{path}: {last_stop}")
 
     figures, measured = {}, set()
     wanted = set(PRINTED) | {"input_fs"}
@@ -120,6 +129,7 @@ def read_log(path, dc):
         if not math.isfinite(figures[name]):
             raise BenchError(f"{path}:{number}: {name} is not finite")
 
+    figures["solver_retries"] = float(retries)
     missing = sorted(wanted - set(figures)) + sorted(set(MEASURES) - measured)
     if missing:
         raise BenchError(f"{path}: no {', '.join(missing)}, so the run stopped or a measure failed")
@@ -146,8 +156,10 @@ def read_states(path):
                 raise BenchError(f"{path}:{number}: not a number: {line.strip()}")
             if not all(math.isfinite(value) for value in values):
                 raise BenchError(f"{path}:{number}: not a finite number: {line.strip()}")
-            if times and values[0] <= times[-1]:
-                raise BenchError(f"{path}:{number}: time does not increase")
+            if times and values[0] < times[-1]:
+                raise BenchError(f"{path}:{number}: time goes back")
+            if times and values[0] == times[-1]:
+                times.pop(), v1p.pop(), v1n.pop()
             times.append(values[0])
             v1p.append(values[1])
             v1n.append(values[3])
@@ -261,6 +273,7 @@ def main(argv=None):
     print(f"v1_end_rms_mv = {1e3 * transistor_ripple:.4f}")
     print(f"v1_end_rms_model_mv = {1e3 * model_ripple:.4f}")
     print(f"ripple_error_pct = {ripple_error:.2f}")
+    print(f"solver_retries = {printed['solver_retries']:.0f}")
     print(f"cpu_s_per_cycle = {cost['cpu_s'] / (settle + count):.4f}")
     print(f"iterations_per_cycle = {cost['iterations'] / (settle + count):.1f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -108,7 +108,27 @@ def test_log_figures_are_read():
     assert figures["power_vcm_uw"] == pytest.approx(-6.052452e-4)
     assert figures["cm_split_mv"] == pytest.approx(-3.24892)
     assert figures["v1_rms_mv"] == pytest.approx(21.3388)
-    assert sorted(figures) == sorted(modulator_bench.PRINTED + ("input_fs",))
+    assert sorted(figures) == sorted(modulator_bench.PRINTED + ("input_fs", "solver_retries"))
+    assert figures["solver_retries"] == 0
+
+
+STOP = "doAnalyses: TRAN:  Timestep too small; time = 5e-05, timestep = 1e-20: trouble with node \"refp\"\n"
+RETRY = "solver_retry: stopped at 5e-05 s, run again with trtol 7\n"
+
+
+def test_stop_run_again_by_the_deck_is_counted(tmp_path):
+    text = open(LOG).read().replace("No. of Data Rows : 7214\n", STOP + RETRY + "No. of Data Rows : 7214\n")
+    path = tmp_path / "modulator.log"
+    path.write_text(text)
+    assert modulator_bench.read_log(str(path), 0.25)["solver_retries"] == 1
+
+
+def test_second_stop_after_the_retry_fails(tmp_path):
+    text = open(LOG).read().replace("No. of Data Rows : 7214\n", STOP + RETRY + STOP + "No. of Data Rows : 7214\n")
+    path = tmp_path / "modulator.log"
+    path.write_text(text)
+    with pytest.raises(modulator_bench.BenchError, match="Timestep too small"):
+        modulator_bench.read_log(str(path), 0.25)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -196,6 +216,13 @@ def test_states_are_read(tmp_path):
     write_states(path, [(0.0, 0.16, 0.14), (1e-6, 0.17, 0.13)])
     times, v1p, v1n = modulator_bench.read_states(str(path))
     assert times == [0.0, 1e-6] and v1p == [0.16, 0.17] and v1n == [0.14, 0.13]
+
+
+def test_repeated_time_stamp_in_states_keeps_the_later_point(tmp_path):
+    path = tmp_path / "states.txt"
+    write_states(path, [(0.0, 0.16, 0.14), (1e-6, 0.17, 0.13), (1e-6, 0.18, 0.12), (2e-6, 0.19, 0.11)])
+    times, v1p, v1n = modulator_bench.read_states(str(path))
+    assert times == [0.0, 1e-6, 2e-6] and v1p == [0.16, 0.18, 0.19] and v1n == [0.14, 0.12, 0.11]
 
 
 def test_missing_or_garbled_states_fail(tmp_path):
