@@ -321,19 +321,110 @@ agreement bench at tt during this work, on the extracted integrator1 and compara
        had 0.04 fF to set. The extracted comparator read -1.1 mV of offset at fast and made no
        1 mV decision at ff, 0.65 V, 70 C with wcs passives.
      - misses a row at a crossing
-     - open: the SR latch and valid devices drawn as mirrored pairs, the clock devices at the
-       row ends and equal stubs for setb and resetb gave +0.125 mV, but were withdrawn when CI
-       runs of the whole modulator stopped on refp
-     - ``make crossings`` (comparator at fast_wcs); ``crossing_comparator_decision`` in
-       ``signoff/pending``
+     - the SR latch and valid devices drawn as mirrored pairs, the clock devices at the row ends
+       and equal stubs for setb and resetb: offset -0.07 to 0 mV at every corner. Withdrawn
+       once when runs of the whole modulator stopped on refp, and restored when that stop was
+       traced to the PSP model (finding 25)
+     - ``make crossings`` on commit bc08718: 8.65 ns at fast_wcs
    * - 23
      - A Cs that sampled refn floats between the fall of ph1e and the fall of ph1, so the
        input switch's charge kicks both its plates about 30 mV below ground while the refp
        PMOS on that plate is held off near 2 vdd: 1.3201 V gate to drain at ff, 0.65 V, 0 C
        with wcs passives.
      - misses a row at a crossing
-     - open: 6 um precharge devices in the dacpp and dacpn doublers held the refp gates a few
-       percent under 2 vdd (1.3086 V), but three of six transistor runs of the whole modulator
-       then stopped with "timestep too small" on refp, and they were withdrawn
-     - row ``gate_stress`` at fast and 0 C; ``make crossings`` at fast_wcs and 0 C;
-       ``crossing_gate_stress`` in ``signoff/pending``
+     - 3 um precharge devices in the dacpp and dacpn doublers hold the refp gates a few percent
+       under 2 vdd. Longer devices gain nothing, because the ph2 doubler's level shifter then
+       sets the row, and they cost held level. Withdrawn once with 6 um devices, like finding 22
+     - row ``gate_stress`` at fast and 0 C; ``make crossings`` on commit bc08718: 1.3086 V at
+       fast_wcs and 0 C
+
+Review of the drawn core
+------------------------
+
+The landing with integrator1 and the comparator drawn was read as a designer reads it
+(netlists, the extracted integrator1, the model and the benches), and its stopped transistor
+runs were reproduced. The findings are numbered on from the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 24
+     - The agreement row names +0.25 full scale, but its bench ran the transistors again at
+       -0.15 full scale. On the loop equations with the tt parameters, a model without the
+       input and reference gain split differs from one with it by about one count at -0.15 and
+       by three at +0.25, so the row as run could not see the split.
+     - risks a false pass
+     - the modulator bench runs the deck at +0.25 full scale, characterises the model at the
+       corner and runs it on the same input, cycles and start: one transistor run a corner for
+       density, power and agreement, three runs in CI instead of six. -0.15 full scale stays as
+       ``make transfer`` for the datasheet's plot
+     - rows ``agreement`` and ``ripple_agreement`` at every corner (``modulator.density_error``,
+       ``modulator.ripple_error_pct``)
+   * - 25
+     - Transistor runs stopped with "timestep too small ... trouble with node refp". refp was
+       not at fault: a Newton iterate far outside the physical range made the kit's PSP model
+       take the square root of a negative number (trapped in psp103.osdi), and every later
+       iterate was NaN. With KLU, both slow decks tried still stopped at trtol 25, and one of
+       them at trtol 15.
+     - blocks the transistor rows at slow
+     - KLU in every transient deck. The modulator deck adds trtol 15 and a 1 TOhm node shunt
+       and runs a stopped transient once more at trtol 7; the comparator searches run a stopped
+       step once more with the trapezoidal rule. The kit's model is not patched
+     - the note Transistor runs stopped on refp (its trial table); modulator bench at every
+       corner, which prints ``solver_retries``
+   * - 26
+     - The extracted integrator1's input stacking gain exceeded its reference gain by 8.8% (1.081
+       to 1.096 over the corners): strays on the stack middle node charged to the reference,
+       and to the input on the middle node and on C1. The density at +0.25 full scale sat one
+       count from its limit, and the gain error grows toward the ends of the range. A
+       reference-only charge at vdd/2 released near vdd/4 would have lifted cm1 by 16 to 19 mV.
+     - degrades margin (accuracy)
+     - Cr of 11.8 fF a side between a new node and the side's own a plate. In phase 1 the node
+       takes the other side's reference, in phase 2 it joins C1, so the charge has the
+       reference's sign and none in common mode
+     - rows ``stack_gain_ratio`` and ``loop_gain_ratio``, 0.98 to 1.02, in
+       ``signoff/integrator1.toml``; own row ``density_centre``; rows ``common_mode_1``,
+       ``common_mode_2`` and ``common_mode_split``
+   * - 27
+     - The integrator bench's gain estimate maps v1 after phase 1 to v1 after phase 2, so a
+       plate that kicks C1 in phase 1 and takes the kick back in phase 2 reads as gain. The
+       drawn part read 1.088 on that estimate and 1.106 from one phase 2 to the next, which is
+       what the loop sees.
+     - risks a false reading
+     - the bench also prints the cycle-to-cycle ratio. The model keeps the phase 1 to phase 2
+       gains, about 1% above the cycle-to-cycle ones, which the agreement row covers
+     - own row ``loop_gain_ratio``
+   * - 28
+     - The crossings were cleared before integrator1 and the doublers changed, so they described
+       superseded blocks.
+     - risks a false pass
+     - ``make crossings`` rerun after the gain match and both restored mends
+     - ``make crossings`` on commit bc08718, every row met (the note Crossings of the
+       specification's ranges)
+   * - 29
+     - The model's SNDR was one noise draw, the best of seeds 1 to 8 by about 3 dB. The tone
+       streams' density of 0.50021 at tt would also cap the SNDR near 63 dB if its DC were
+       counted as noise.
+     - figure overstated by up to 3 dB
+     - sndr_db and the figure at three times the noise are the lowest of seeds 1 to 8, with the
+       mean printed beside them. Only bins 0 and 1, where a periodic Hann window puts DC, are
+       left out, and the offset is printed apart (``offset_pct``)
+     - rows ``sndr`` and ``model_noise_margin``
+   * - 30
+     - The bench references reached the modulator through 1 kOhm with a few fF of wire, a 5 ps
+       time constant that no bonded reference has.
+     - degrades fidelity
+     - 2 pF of pad and ESD capacitance on refp, refn and vcm in every bench that feeds them
+     - modulator, integrator, integrator1, gate stress and doubler benches
+   * - 31
+     - At slow, the modulator deck's trtol of 25 read the rms of v1 11 to 18% above what trtol 7
+       and trtol 15 give (19.29 mV), while the density stayed within a count.
+     - risks ``ripple_agreement``
+     - trtol 15
+     - row ``ripple_agreement``; the trial table in the note Transistor runs stopped on refp

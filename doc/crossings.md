@@ -16,70 +16,52 @@ The rows that hold a temperature of their own (doubler_peak and gate_stress at 0
 temperature at each crossing. The level shifter row runs at both logic supplies at every
 corner, so 0.55 V with 1.32 V logic and 0.65 V with 1.08 V are in CI as well (slow and fast).
 
-## With the drawn blocks
+## On the final blocks
 
-`make crossings` was run again on commit 050afd5, with integrator1 and the comparator simulated
-from their extracted layouts (`signoff sim` of the same benches on
-signoff/crossings/crossings.toml, without mismatch samples, -j 2, about 20 minutes of wall
-time). Two rows were missed, both at fast_wcs (ff at 0.65 V with wcs resistors and capacitors):
-- comparator_decision: no decision within the run (printed as 10000 ns) for a 1 mV overdrive at
-  70 C. The extracted comparator's systematic offset at fast (-1.1 mV in the CI runs) exceeds
-  the overdrive. The row is set at slow, where it holds (135.2 ns), and the offset is within
-  the 8 mV budget, but a 1 mV input is not decided in its own direction at fast_wcs.
-- gate_stress: 1.3201 V against 1.32 V at 0 C, 0.1 mV over. At fast with bcs passives the CI
-  run reads 1.3189 V. The margin was already the thinnest of the design.
-
-Every other row was met. Both misses were listed in `signoff/pending`
-(crossing_comparator_decision, crossing_gate_stress), and both are mended in the next section. The Status column is signoff's own wording,
-which names the schematic because the other blocks are not drawn.
+`make crossings` was run on commit bc08718, with integrator1 (its gains matched by Cr), the
+comparator (latch twins mirrored) and the refp doublers (3 um precharge devices) as they now
+stand, integrator1 and the comparator from their extracted layouts. Every row was met. The
+Status column is signoff's own wording, which names the schematic because the other blocks are
+not drawn.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| transistors, extracted comparator: rail-to-rail decision for a 1 mV overdrive | at most 200 | 10000 | ns | fast_wcs | 14.07 | 10000 | missed on the schematic |
-| transistors, peak boosted gate voltage | at most 1.32 | 1.2908 | V | fast_wcs temp=0 | 1.0917 | 1.2908 | met on the schematic |
+| transistors, extracted comparator: rail-to-rail decision for a 1 mV overdrive | at most 200 | 132.83 | ns | slow | 8.65 | 132.83 | met on the schematic |
+| transistors, peak boosted gate voltage | at most 1.32 | 1.2797 | V | fast_wcs temp=0 | 1.0812 | 1.2797 | met on the schematic |
 | transistors, clock cycles after the supply ramp until every boosted gate first reaches 1.7 times the supply | at most 8 | 2 | cycles | slow | 2 | 2 | met on the schematic |
-| transistors, worst off-leakage of the booster-driven switches, each in the orientation it sees | at most 0.5 | 0.3165 | nA | fast_wcs | 7.4184e-05 | 0.3165 | met on the schematic |
-| transistors: weight a of the v1 pair against the v2 pair, 20 mV of v1, both inputs 20 mV above vcm | at least 0.15, at most 0.25 | 0.15991 |  | fast_wcs | 0.15991 | 0.18921 | met on the schematic |
-| transistors: weight a at 90 mV of v1, the swing that the modulator shows | at least 0.12, at most 0.34 | 0.15354 |  | fast_wcs | 0.15354 | 0.19775 | met on the schematic |
-| transistors: weight a with v1's common mode 15 mV above v2's | at least 0.12 | 0.13062 |  | slow | 0.13062 | 0.15381 | met on the schematic |
-| transistors: weight a with v1's common mode 15 mV below v2's | at most 0.34 | 0.25879 |  | slow_bcs | 0.16846 | 0.25879 | met on the schematic |
+| transistors, worst off-leakage of the booster-driven switches, each in the orientation it sees | at most 0.5 | 0.3165 | nA | fast_wcs | 0.00057221 | 0.3165 | met on the schematic |
+| transistors: weight a of the v1 pair against the v2 pair, 20 mV of v1, both inputs 20 mV above vcm | at least 0.15, at most 0.25 | 0.15625 |  | fast_wcs | 0.15625 | 0.18799 | met on the schematic |
+| transistors: weight a at 90 mV of v1, the swing that the modulator shows | at least 0.12, at most 0.34 | 0.15001 |  | fast_wcs | 0.15001 | 0.19613 | met on the schematic |
+| transistors: weight a with v1's common mode 15 mV above v2's | at least 0.12 | 0.13062 |  | slow | 0.13062 | 0.15015 | met on the schematic |
+| transistors: weight a with v1's common mode 15 mV below v2's | at most 0.34 | 0.25757 |  | slow_bcs | 0.16479 | 0.25757 | met on the schematic |
 | transistors, estimate: comparator noise at the summing input, .noise density weighted by the preamplifier's integration window | at most 1 | 0.3611 | mV | fast_hot_low | 0.2963 | 0.3611 | met on the schematic |
-| transistors: every doubler's boosted level at the end of its phase, over the supply, at every corner | at least 1.7 | 1.7127 |  | fast_hot_low | 1.7127 | 1.8039 | met on the schematic |
+| transistors: every doubler's boosted level at the end of its phase, over the supply, at every corner | at least 1.7 | 1.7066 |  | fast_hot_low | 1.7066 | 1.7982 | met on the schematic |
 | transistors: level shifter delay into a decimator flip-flop, at both ends of the logic supply | at most 100 | 7.7472 | ns | slow vdd_logic=1.08 | 3.3118 | 7.7472 | met on the schematic |
-| transistors: refp plate error at the fall of ph1e, 7 DAC time constants at 0.55 V | at most 0.5 | 0.0056659 | mV | fast_hot_low | 0.0025557 | 0.0056659 | met on the schematic |
-| transistors: worst gate-to-terminal voltage of every device in the phases, doublers and integrators at +-0.5 full scale | at most 1.32 | 1.3201 | V | fast_wcs temp=0 | 1.2048 | 1.3201 | missed on the schematic |
-| transistors: lowest voltage of integrator1's stack middle nodes at +-0.5 full scale, so no switch there conducts forward | at least 0 | 48.385 | mV | fast_wcs temp=0 | 48.385 | 80.593 | met on the schematic |
-| transistors: refp switch gate held off by its doubler for 40 cycles with full load, lowest level in the last cycle over the supply | at least 1.7 | 1.7878 |  | fast_hot_low | 1.7878 | 1.9216 | met on the schematic |
+| transistors: refp plate error at the fall of ph1e, 7 DAC time constants at 0.55 V | at most 0.5 | 0.0028144 | mV | slow_bcs | 0.0018128 | 0.0028144 | met on the schematic |
+| transistors: worst gate-to-terminal voltage of every device in the phases, doublers and integrators at +-0.5 full scale | at most 1.32 | 1.3086 | V | fast_wcs temp=0 | 1.2048 | 1.3086 | met on the schematic |
+| transistors: lowest voltage of integrator1's stack middle nodes at +-0.5 full scale, so no switch there conducts forward | at least 0 | 42.204 | mV | fast_wcs temp=0 | 42.204 | 78.296 | met on the schematic |
+| transistors: refp switch gate held off by its doubler for 40 cycles with full load, lowest level in the last cycle over the supply | at least 1.7 | 1.7749 |  | fast_hot_low | 1.7749 | 1.9165 | met on the schematic |
 | transistors: time during which phase 2 is on while a DAC switch is still on | at most 0 | 0 | ns | slow | 0 | 0 | met on the schematic |
 
-## Mends withdrawn and restored
+The margins that the crossings narrow most:
+- doubler_level is 1.7066 at fast_hot_low, where ff leakage meets the low supply, and 1.7115 at
+  fast. The ph1 doubler carries two more switches since Cr was added.
+- gate_stress is 1.3086 V at fast_wcs and 0 C. From 3 um of precharge length on, the row is set
+  by the ph2 doubler's level shifter, no longer by a refp PMOS.
+- comparator_weight is 0.1563 at fast_wcs and fast, 0.006 over its limit.
 
-Both rows missed at fast_wcs were mended once, and `make crossings` on commit 873ec26 met every
-row at the four crossings (comparator_decision 8.65 ns at fast_wcs, gate_stress 1.3086 V):
-- the comparator layout with its latch twins mirrored (commit 5d3d28b, the note Extracted
-  comparator missed the 1 mV decision);
-- 6 um precharge devices in the refp doublers (commit 873ec26, the note Refp switch gate over the
-  limit while its plate is kicked below ground).
+## History
 
-Both were withdrawn (commits 286b19d and 609564d) after CI runs of the whole modulator stopped
-with "timestep too small" on refp. Those stops came from a NaN in the kit's PSP model, which the
-transient decks now run through with KLU, so both mends are back: the comparator layout unchanged
-(commit 3a94b60) and the refp doublers with 3 um precharge devices (commit 45b5f01). The benches
-that they touch were rerun at the crossings, without mismatch samples, and met every row:
-
-| row | fast_wcs | fast_hot_low | slow_bcs |
-|---|---|---|---|
-| comparator_decision (ns) | 8.65 | 14.41 | 132.08 |
-| comparator offset_mv | -0.07 | -0.05 | -0.02 |
-| comparator_weight | 0.1563 | 0.1672 | 0.1880 |
-| gate_stress at 0 C (V) | 1.3086 | 1.2051 | |
-| doubler_level | 1.7545 | 1.7126 | |
-| held_refp_gate | 1.7835 | 1.7749 | |
-| switch_leakage (nA) | 0.3165 | 0.2879 | |
-
-The commands were `signoff sim signoff/crossings/crossings.toml comparator comparator_weight
---corner fast_wcs,fast_hot_low,slow_bcs --samples 0 -j 2` and the same with `gate_stress doubler
-switch_leakage --corner fast_wcs,fast_hot_low`. The whole `make crossings` was not rerun.
+The first run with the drawn blocks (commit 050afd5) missed two rows at fast_wcs. The extracted
+comparator's systematic offset of -1.1 mV at fast exceeded the 1 mV overdrive, so it made no
+decision, and gate_stress read 1.3201 V at 0 C, where a refp PMOS's plate dips about 31 mV below
+ground while its gate is held near 2 vdd. Mirroring the comparator's latch twins (commit 5d3d28b)
+and 6 um precharge devices in the refp doublers (commit 873ec26) met both (run of commit 640693f:
+8.65 ns and 1.3086 V). Both mends were withdrawn when CI runs of the whole modulator stopped with
+"timestep too small" on refp, and came back once that stop was traced to a NaN in the kit's PSP
+model (the note Transistor runs stopped on refp). The comparator layout came back unchanged and
+the refp doublers with 3 um devices, which give the same gate_stress and hold the refp gates
+higher.
 
 ## Before the blocks were drawn
 

@@ -113,6 +113,14 @@ the comparator make in cascade. A further factor of 3 needs fewer edges a period
 phase generator and doublers drawn for it, not a solver setting. Anything looser than trtol 25
 needs both faults above understood first.
 
+## Tolerances after the NaN stops
+The stops on refp turned out to be NaN iterates from the kit's PSP model (the note Transistor
+runs stopped on refp). The deck now sets KLU, trtol 15 and a 1 TOhm node shunt, and runs a
+stopped transient once more at trtol 7. On the design of 3ae55c9 (with 2 pF on the references)
+trtol 15 takes 624k, 717k and 542k Newton iterations at tt, slow and fast, 16 to 22% more than
+trtol 25, and a stopped run costs a second transient. The saving of trtol 25 was partly an
+error: at slow it read the rms of v1 11 to 18% above the 19.29 mV of trtol 7 and 15.
+
 ## Where the time goes, measured again
 A 24-cycle copy of the bench as committed in 726fa5b (the same start, the transient ended at
 103.75 us) was run with `signoff sim` at tt, one thread a run, on a machine otherwise idle:
