@@ -15,7 +15,7 @@ class DataError(Exception):
 
 
 def read_rows(config):
-    """Row name to (min, max, unit, source) from a configuration and every file it includes.
+    """Row name to (min, max, unit, source, bench) from a configuration and every file it includes.
 
     The source is "spec" for a row of a locked limits file and "own" for the project's rows."""
     rows = {}
@@ -33,7 +33,8 @@ def read_rows(config):
         pending.extend([include] if isinstance(include, str) else include)
         source = "spec" if path.endswith(".limits.toml") else "own"
         for spec in data.get("spec", []):
-            rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), source)
+            bench = spec.get("figure", "").split(".")[0]
+            rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), source, bench)
     return rows
 
 
@@ -84,20 +85,35 @@ def limit_text(low, high, unit):
     return f"at most {high:g}{unit}"
 
 
-def table(rows, values, first=()):
+def read_labels(pairs):
+    """BENCH=LABEL pairs, the netlists or model that each bench's figures come from."""
+    labels = {}
+    for pair in pairs:
+        bench, separator, label = pair.partition("=")
+        if not separator or not bench or not label:
+            raise DataError(f"--source {pair!r}: not BENCH=LABEL")
+        labels[bench] = label
+    return labels
+
+
+def table(rows, values, first=(), labels=None):
     found = {}
     for row, corner, value in values:
         if row not in rows:
             raise DataError(f"values for {row}, which no configuration defines")
         found.setdefault(row, {}).setdefault(corner, []).append(value)
 
-    lines = ["| row | from | limit | tt | slow | fast | other | margin |", "|---|---|---|---|---|---|---|---|"]
+    if labels:
+        lines = ["| row | from | made on | limit | tt | slow | fast | other | margin |",
+                 "|---|---|---|---|---|---|---|---|---|"]
+    else:
+        lines = ["| row | from | limit | tt | slow | fast | other | margin |", "|---|---|---|---|---|---|---|---|"]
     for name in first:
         if name not in found:
             raise DataError(f"no values for {name}, asked to come first")
     order = {name: index for index, name in enumerate(first)}
     for row in sorted(found, key=lambda name: (order.get(name, len(order)), rows[name][3] != "spec", name)):
-        low, high, unit, source = rows[row]
+        low, high, unit, source, bench = rows[row]
         cells = []
         for corner in CORNERS:
             figures = found[row].get(corner)
@@ -107,7 +123,12 @@ def table(rows, values, first=()):
         every = [value for figures in found[row].values() for value in figures]
         least = worst(every, low, high)
         cells.append(f"{margin(least, low, high):.4g}{' ' + unit if unit else ''}")
-        lines.append(f"| {row} | {source} | {limit_text(low, high, unit)} | " + " | ".join(cells) + " |")
+        made_on = ""
+        if labels:
+            if bench not in labels:
+                raise DataError(f"no --source for bench {bench} of row {row}")
+            made_on = f" {labels[bench]} |"
+        lines.append(f"| {row} | {source} |{made_on} {limit_text(low, high, unit)} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -116,9 +137,11 @@ def main(argv=None):
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("config", help="the configuration that the run used")
     parser.add_argument("--first", nargs="*", default=[], help="rows put ahead of the others, in this order")
+    parser.add_argument("--source", nargs="*", default=[], metavar="BENCH=LABEL",
+                        help="what each bench's figures are made on, printed as a column")
     args = parser.parse_args(argv)
     try:
-        print(table(read_rows(args.config), read_values(args.values), args.first))
+        print(table(read_rows(args.config), read_values(args.values), args.first, read_labels(args.source)))
     except DataError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

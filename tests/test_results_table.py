@@ -86,3 +86,28 @@ def test_principal_rows_come_first_in_the_order_given():
     missing = subprocess.run([sys.executable, SCRIPT, str(VALUES), CONFIG, "--first", "sndr"],
                              capture_output=True, text=True, cwd=ROOT)
     assert missing.returncode != 0
+
+
+def run_with_sources(*sources):
+    return subprocess.run([sys.executable, SCRIPT, VALUES, CONFIG, "--source", *sources],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def test_source_column_names_each_bench():
+    benches = sorted({line.split('figure = "')[1].split(".")[0]
+                      for name in (CONFIG, os.path.join("tests", "cases", "results.limits.toml"))
+                      for line in open(os.path.join(ROOT, name)) if line.startswith("figure")})
+    sources = [f"{bench}=made on {bench}" for bench in benches]
+    table = rows(run_with_sources(*sources))
+    assert table["offset"][1] == "made on bench"
+    assert table["offset"][0] == "own" and table["offset"][2] == "at most 8 mV"
+
+
+def test_a_bench_without_a_source_fails():
+    result = run_with_sources("other=extracted")
+    assert result.returncode != 0 and "no --source for bench" in result.stderr
+
+
+def test_garbled_source_fails():
+    result = run_with_sources("extracted")
+    assert result.returncode != 0 and "not BENCH=LABEL" in result.stderr
