@@ -375,26 +375,20 @@ while n < 48
   let n = n + 1
 end
 
-* Aitken extrapolation over three windows six cycles apart, since the common mode settles with
-* a time constant of about 30 cycles and the run is 48 cycles long.
-let c1a = mean(0.5*(v(v1p)[32000,36000] + v(v1n)[32000,36000]))
-let c1b = mean(0.5*(v(v1p)[38000,42000] + v(v1n)[38000,42000]))
-let c1c = mean(0.5*(v(v1p)[44000,48000] + v(v1n)[44000,48000]))
-let c2a = mean(0.5*(v(v2p)[32000,36000] + v(v2n)[32000,36000]))
-let c2b = mean(0.5*(v(v2p)[38000,42000] + v(v2n)[38000,42000]))
-let c2c = mean(0.5*(v(v2p)[44000,48000] + v(v2n)[44000,48000]))
-let cm1_final_mv = 1e3*((c1a*c1c - c1b*c1b)/(c1a + c1c - 2*c1b) - 0.25*vs)
-let cm2_final_mv = 1e3*((c2a*c2c - c2b*c2b)/(c2a + c2c - 2*c2b) - 0.25*vs)
+* COMMON MODES FOR THE CHARACTERISER
+* The two common modes settle together over some 40 cycles, longer than the run, so the
+* characteriser fits their cycle map to this file and takes its fixed point.
+let cm1_wave = 0.5*(v(v1p) + v(v1n)) - 0.25*vs
+let cm2_wave = 0.5*(v(v2p) + v(v2n)) - 0.25*vs
+wrdata integrator_cm.txt cm1_wave cm2_wave
 
 * A dead integrator prints a common mode far outside any limit.
 if dead1 eq 1
   let cm1_mv = 1e4
-  let cm1_final_mv = 1e4
 end
 if dead2 eq 1
   let p2 = -1
   let cm2_mv = 1e4
-  let cm2_final_mv = 1e4
 end
 
 * START CHECK
@@ -409,7 +403,7 @@ if start_error gt 1e-3
   let refn_plate_error_mv = 1e3
 end
 
-print start_error p1 p2 stack_gain input_gain cs2_kick cm1_mv cm2_mv cm1_final_mv cm2_final_mv refp_plate_error_mv refn_plate_error_mv
+print start_error p1 p2 stack_gain input_gain cs2_kick cm1_mv cm2_mv refp_plate_error_mv refn_plate_error_mv
 .endc
 
 .end

@@ -9,6 +9,8 @@ import re
 import subprocess
 import sys
 
+import numpy
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
@@ -86,6 +88,53 @@ def need(figures, name, bench, low=-math.inf, high=math.inf):
     if not low < value < high:
         raise CharacteriseError(f"{bench}: {name} = {value:g}, outside {low:g} to {high:g}")
     return value
+
+
+# COMMON MODES
+
+SAMPLES_PER_CYCLE = 1000     # the integrator bench's uniform grid
+FIRST_PAIR_CYCLE = 14        # the bit pattern alternates from cycle 12
+
+
+def read_common_modes(path):
+    """Cycle means in V of the two integrators' common modes from the integrator bench's wrdata file."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise CharacteriseError(f"{path}: {error.strerror}")
+    try:
+        values = numpy.array(rows, dtype=float)
+    except ValueError:
+        raise CharacteriseError(f"{path}: a line is not four numbers")
+    if values.ndim != 2 or values.shape[1] != 4 or not numpy.all(numpy.isfinite(values)):
+        raise CharacteriseError(f"{path}: a line is not four numbers")
+    cycles = len(values) // SAMPLES_PER_CYCLE
+    if cycles < FIRST_PAIR_CYCLE + 12:
+        raise CharacteriseError(f"{path}: {cycles} cycles, too few to fit the common modes")
+    shaped = values[:cycles * SAMPLES_PER_CYCLE].reshape(cycles, SAMPLES_PER_CYCLE, 4)
+    return shaped[:, :, [1, 3]].mean(axis=1)
+
+
+def settled_common_modes(means):
+    """Common modes (cm1, cm2) that the integrators settle to under the alternating bit pattern.
+
+    The two settle together, with time constants of some 13 and 39 cycles, so neither is a single
+    exponential. Over each pair of cycles the pair means follow c[j+1] = M c[j] + b, which is
+    fitted by least squares and solved for its fixed point.
+    """
+    cycles = numpy.asarray(means, dtype=float)
+    pairs = [(cycles[k] + cycles[k + 1]) / 2 for k in range(FIRST_PAIR_CYCLE, len(cycles) - 1, 2)]
+    if len(pairs) < 6:
+        raise CharacteriseError(f"{len(pairs)} cycle pairs, too few to fit the common modes")
+    before = numpy.array([[*pair, 1.0] for pair in pairs[:-1]])
+    after = numpy.array(pairs[1:])
+    coefficients = numpy.linalg.lstsq(before, after, rcond=None)[0]
+    step, offset = coefficients[:2].T, coefficients[2]
+    if not numpy.all(numpy.abs(numpy.linalg.eigvals(step)) < 1.0):
+        raise CharacteriseError("the common modes do not settle in the fit")
+    settled = numpy.linalg.solve(numpy.eye(2) - step, offset)
+    return float(settled[0]), float(settled[1])
 
 
 # CAPACITORS
@@ -168,8 +217,9 @@ def characterise(header, netlist, work, temp):
     parameters["gain_input"] = need(figures, "input_gain", "integrator", 0.5, 4.0)
     parameters["gain_reference"] = need(figures, "stack_gain", "integrator", 0.5, 4.0)
     parameters["cs2_kick"] = need(figures, "cs2_kick", "integrator", 0.0, 0.2)
-    cm1 = 1e-3 * need(figures, "cm1_final_mv", "integrator", -100, 100)
-    cm2 = 1e-3 * need(figures, "cm2_final_mv", "integrator", -100, 100)
+    cm1, cm2 = settled_common_modes(read_common_modes(os.path.join(work, "integrator_cm.txt")))
+    if not (abs(cm1) < 0.1 and abs(cm2) < 0.1):
+        raise CharacteriseError(f"integrator: settled common modes {1e3 * cm1:g} and {1e3 * cm2:g} mV")
 
     # COMPARATOR WEIGHT AT THE INTEGRATORS' COMMON MODES
     changes = [(".param cm1 = 0.02 cm2 = 0.02 cases = 8", f".param cm1 = {cm1:.6f} cm2 = {cm2:.6f} cases = 4")]

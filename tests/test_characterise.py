@@ -2,6 +2,7 @@ import math
 import os
 import sys
 
+import numpy
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -180,3 +181,66 @@ def test_garbled_block_fails(old, new):
 def test_log_without_a_block_fails():
     with pytest.raises(characterise.CharacteriseError):
         characterise.read_parameter_block("p1 = 0.96\nsndr_db = 72.0\n")
+
+
+# SETTLED COMMON MODES
+
+def common_mode_file(tmp_path, settled, step=((0.86, 0.02), (0.09, 0.9)), cycles=48, swap=False):
+    """A wrdata file whose pair means follow c[j+1] = M c[j] + b towards settled, with a ripple."""
+    step = numpy.array(step)
+    offset = (numpy.eye(2) - step) @ numpy.array(settled)
+    pair = numpy.zeros(2)
+    lines = []
+    ramp = numpy.linspace(-1e-3, 1e-3, characterise.SAMPLES_PER_CYCLE)
+    for cycle in range(cycles):
+        if cycle % 2 == 0 and cycle > 0:
+            pair = step @ pair + offset
+        ripple = 2e-3 if cycle % 2 == 0 else -2e-3
+        cm1, cm2 = pair + ripple
+        if swap:
+            cm1, cm2 = cm2, cm1
+        for sample, shape in enumerate(ramp):
+            time = (cycle * characterise.SAMPLES_PER_CYCLE + sample) * 3.90625e-9
+            lines.append(f" {time:.10e}  {cm1 + shape:.10e}  {time:.10e}  {cm2 + shape:.10e} ")
+    path = tmp_path / "integrator_cm.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_settled_common_modes_known_answer(tmp_path):
+    means = characterise.read_common_modes(common_mode_file(tmp_path, (0.018, 0.021)))
+    cm1, cm2 = characterise.settled_common_modes(means)
+    assert cm1 == pytest.approx(0.018, abs=1e-6)
+    assert cm2 == pytest.approx(0.021, abs=1e-6)
+    # The last cycles are still far from it, so reading them would miss by millivolts.
+    assert abs(means[-1][1] - 0.021) > 2e-3
+
+
+def test_settled_common_modes_keep_their_order(tmp_path):
+    means = characterise.read_common_modes(common_mode_file(tmp_path, (0.018, 0.021), swap=True))
+    cm1, cm2 = characterise.settled_common_modes(means)
+    assert cm1 == pytest.approx(0.021, abs=1e-6)
+    assert cm2 == pytest.approx(0.018, abs=1e-6)
+
+
+def test_common_modes_that_do_not_settle_fail(tmp_path):
+    means = characterise.read_common_modes(common_mode_file(tmp_path, (0.018, 0.021), step=((1.02, 0.0), (0.0, 0.9))))
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.settled_common_modes(means)
+
+
+def test_short_missing_or_garbled_common_mode_file_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_common_modes(common_mode_file(tmp_path, (0.018, 0.021), cycles=20))
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_common_modes(str(tmp_path / "none.txt"))
+    path = common_mode_file(tmp_path, (0.018, 0.021))
+    lines = open(path).read().split("\n")
+    lines[30000] = lines[30000].replace("e-0", "x-0", 1)
+    open(path, "w").write("\n".join(lines))
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_common_modes(path)
+    lines[30000] = " 1.0 2.0 3.0"
+    open(path, "w").write("\n".join(lines))
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_common_modes(path)

@@ -13,5 +13,6 @@ front of its capacitor, and with `uic` the inner node started at 0 V and pulled 
 
 ## Fix
 The bench runs the transient with `uic` and sets `.ic` to vdd/4 on both the output nets and the
-inner nodes of C1 and C2 (`xint1.xc1p.1` and the like). It also prints an extrapolated final
-common mode (cm1_final_mv, cm2_final_mv) beside the mean over the last four cycles.
+inner nodes of C1 and C2 (`xint1.xc1p.1` and the like). It later printed an extrapolated final
+common mode beside the mean over the last four cycles, since replaced by a fit of both common
+modes in the characteriser.

@@ -19,3 +19,7 @@ loop sees over a whole cycle.
 Cr is 11.8 fF. The integrator1 bench ratio reads 0.994 to 1.005 and the cycle-to-cycle ratio
 1.004 to 1.016 over tt, slow and fast. The model bench gives a dead zone of 0.35%, 0.40% and
 0.30% at tt, slow and fast, so slow now sits at the limit with no step to spare.
+
+The CI run of commit aa7ade5 then read 0.45% at slow. The weight had been taken at common modes
+that the integrator bench extrapolated too far apart, as the note on the integrators' common modes
+shows, and with the fitted common modes slow reads 0.35%.
