@@ -133,15 +133,21 @@ integrator2, the phase generator, the doublers and the level shifters are not dr
 |---|---|---|
 | Cs | 0.3 pF, one 14.14 um cap_cmim unit | kT/C is 18 dB under the quantisation noise at OSR 512, so Cs is set by power and parasitic ratio |
 | C1 | 4.8 pF a side, 16 units of 14.14 um in a common-centroid array | p1 = 0.965 extracted |
+| Cr | 11.8 fF a side, a 2.75 um cap_cmim beside its switches | matches the input and reference stacking gains within 1% on the extracted block |
 | Cs2, C2 | 50 fF and 0.95 pF a side | p2 = 0.95, and Cs2 takes only 1.5% of v1 - v2 when it connects |
 | comparator input pairs | PMOS, 0.4 um fingers of 0.5 um length: ten a device for v2, two for v1, common centroid | weight a = 0.2 by finger count, input common mode vcm = vdd/4 |
 | doubler pump | two cap_cmim of 14 to 18 um a side per instance | end level 1.7 vdd or more at slow, peak 2 vdd at most |
 | total MIM (estimate from the netlists) | about 11,900 um2 | integrator1 7,200, integrator2 1,330, doublers 3,350 |
 
-The stacking gain is 1.68 to 1.73 for the reference and 1.84 to 1.87 for the input instead of 2,
-because the node between the two stacked capacitors carries the lower plate of one Cs and the
-Cs top plate that joins the output carries about 16 fF of wiring, both of which share in
-phase 2. The model carries both gains.
+The stacking gain is about 1.7 instead of 2, because the node between the two stacked
+capacitors carries the lower plate of one Cs and wiring, which share in phase 2. Those strays
+split the gains as well: the ones charged to the reference lower the reference gain alone, and
+the ones charged to the input raise the input gain, which put the input gain 8.8% above the
+reference gain in the first drawn array. Cr matches them. It is a small MIM capacitor on each
+side between a node k and the side's own a plate. In phase 1 k takes the other side's selected
+reference through a ph1 switch, so Cr holds the difference of the two references, and in phase
+2 k joins C1 while the a plate returns to vcm. The charge it delivers has the reference's sign,
+and the two sides' charges cancel in common mode. The model carries both gains, as measured.
 
 ## Plots
 
