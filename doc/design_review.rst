@@ -428,3 +428,14 @@ runs were reproduced. The findings are numbered on from the table above.
      - risks ``ripple_agreement``
      - trtol 15
      - row ``ripple_agreement``; the trial table in the note Transistor runs stopped on refp
+   * - 32
+     - The characteriser took the comparator weight at common modes that the integrator bench
+       extrapolated node by node from a 48-cycle run. The two common modes settle together,
+       so at slow cm2 read +23.4 mV where a 200-cycle run settles near +20.5 mV, the weight
+       read 0.212 instead of 0.197, and the model's dead zone at slow read 0.45% in the CI
+       run of commit aa7ade5.
+     - fails ``model_dead_zone``
+     - the characteriser fits the joint cycle map of both common modes and takes its fixed
+       point, within 0.5 mV of the 200-cycle run at slow and fast
+     - row ``model_dead_zone``; tests of the fit in ``tests/test_characterise.py``; the note
+       Integrators' common modes taken from a one-exponential extrapolation
