@@ -41,113 +41,122 @@ held against the transistors.
 
 ## Results
 
-The figures were made by `.ci/run` in a clean clone of commit 3274514 with an empty HOME, on
-this machine (8 cores). The CI run of commit 609564d, whose transistor runs, model and benches
-give the same figures, printed the same values for every row. Each figure is labelled by where it comes from:
-- transistors: the whole modulator or a block bench in ngspice 45 with the IHP SG13G2 models,
-  with integrator1 and the comparator extracted from their layouts (capacitance only), and
-  integrator2, the phase generator, the doublers and the level shifters from their hand-written
-  netlists with junction areas and estimated wire loads;
+The figures were made by `.ci/run` in a clean clone of commit ab7b11e with an empty HOME and
+nothing else running, on this machine (8 cores). Later commits change only documents. The
+verdict was SIGNOFF PASS for each of the three configurations: `signoff/bazel.toml` (40 of 40
+specification and own rows over the corners and mismatch samples, and both of its planted
+faults caught), `signoff/integrator1.toml` and `signoff/comparator.toml`. The script's last
+lines print `signoff/pending`, whose rows are the project's own open items.
+
+Each figure is labelled by what it was made on:
+- extracted integrator1 and comparator: the whole modulator in ngspice 45 with the IHP SG13G2
+  models, integrator1 and the comparator extracted from their layouts (capacitance only), and
+  integrator2, the phase generator, the seven doublers and the level shifters from their
+  hand-written netlists with junction areas and estimated wire loads;
+- extracted integrator1 or extracted comparator: a block bench with that block extracted and
+  every other block from its hand-written netlist, as the label names them;
+- schematic: a block bench on hand-written netlists alone;
 - model: the real-number model in Icarus Verilog, with the parameters that block decks measure
   at the same corner;
 - RTL and flow: the decimator in Icarus and through the kit's OpenROAD flow.
 
-The verdict was SIGNOFF PASS for each of the three configurations: `signoff/bazel.toml`
-(39 of 39 specification and own rows over the corners and mismatch samples, and both of its
-planted faults caught), `signoff/integrator1.toml` and `signoff/comparator.toml`. The script's
-last lines print `signoff/pending`, whose rows are the project's own open items.
+The table was printed from that run's `build/signoff/bazel/spec/values.csv` by
 
-The table was printed by `scripts/results_table.py --first sndr` from that run's
-`build/signoff/bazel/spec/values.csv`. Each cell is the worst figure at that corner (the worst
-of the 30 mismatch samples, or their sigma), and the margin is the distance of the worst
-figure to its nearer limit. Rows marked spec are the specification's, the others the project's
-own. Rows that run at one corner name the reason in the configuration. sndr, sndr_stretch,
-model_noise_margin, model_dead_zone and loop_zero are model figures, agreement and
-ripple_agreement compare the model with the transistors, the decimator and flow rows come from
-the RTL and the flow, and every other row is a transistor figure.
+```
+scripts/results_table.py build/signoff/bazel/spec/values.csv signoff/bazel.toml --first sndr \
+  --source model=model modulator="extracted integrator1 and comparator" \
+  comparator="extracted comparator" comparator_mismatch="extracted comparator" \
+  comparator_weight="extracted comparator" comparator_noise="extracted comparator" \
+  integrator="extracted integrator1, schematic integrator2" \
+  gate_stress="extracted integrator1, schematic doublers" \
+  doubler="schematic doublers, extracted integrator1 load" switch_leakage=schematic \
+  level_shifter=schematic decimator=RTL decimator_flow=flow
+```
 
-| row | from | limit | tt | slow | fast | other | margin |
-|---|---|---|---|---|---|---|---|
-| sndr | spec | at least 56 dB | 74.49 | 73.31 | 74.48 |  | 17.31 dB |
-| agreement | spec | at most 0.01 | 0 | 0.003906 | 0.003906 |  | 0.006094 |
-| comparator_decision | spec | at most 200 ns |  | 135.2 |  |  | 64.85 ns |
-| comparator_mismatch_decision | spec | at most 500 ns |  | 148.9 |  |  | 351.1 ns |
-| comparator_mismatch_errors | spec | at most 0 |  | 0 |  |  | 0 |
-| comparator_offset_sigma | spec | at most 10 mV |  | 2.129 |  |  | 7.871 mV |
-| decimator_bench | spec | at most 0 | 0 |  |  |  | 0 |
-| decimator_droop | spec | 2.6 to 2.8 dB | 2.736 |  |  |  | 0.064 dB |
-| decimator_reset | spec | at most 0 | 0 |  |  |  | 0 |
-| density | spec | 0.605 to 0.645 | 0.6406 | 0.6328 | 0.6406 |  | 0.004375 |
-| density_typical | spec | 0.605 to 0.645 | 0.6406 |  |  |  | 0.004375 |
-| doubler_boost | spec | at least 1.7 |  | 1.795 |  |  | 0.09479 |
-| doubler_peak | spec | at most 1.32 V |  |  | 1.29 |  | 0.03041 V |
-| doubler_startup | spec | at most 8 cycles | 2 | 2 | 2 |  | 6 cycles |
-| flow_hold_slack | spec | at least 0 ns | 0.1215 |  |  |  | 0.1215 ns |
-| flow_setup_slack | spec | at least 0 ns | 1407 |  |  |  | 1407 ns |
-| flow_violations | spec | at most 0 | 0 |  |  |  | 0 |
-| power | spec | at most 1 uW | 0.233 |  |  |  | 0.767 uW |
-| power_stretch | spec | at most 0.5 uW | 0.233 |  |  |  | 0.267 uW |
-| sndr_stretch | spec | at least 62 dB | 74.49 |  |  |  | 12.49 dB |
-| switch_leakage | spec | at most 0.5 nA |  |  | 0.3165 |  | 0.1835 nA |
-| common_mode_1 | own | -30 to 30 mV | 21.51 | 19.58 | 24.14 |  | 5.863 mV |
-| common_mode_2 | own | -30 to 30 mV | 25.19 | 22.53 | 29.12 |  | 0.8813 mV |
-| common_mode_split | own | -15 to 15 mV | -3.687 | -2.959 | -4.982 |  | 10.02 mV |
-| comparator_noise | own | at most 1 mV | 0.3203 | 0.2963 | 0.3478 |  | 0.6522 mV |
-| comparator_offset_budget | own | at most 8 mV |  | 2.129 |  |  | 5.871 mV |
-| comparator_weight | own | 0.15 to 0.25 | 0.1782 | 0.188 | 0.1599 |  | 0.009912 |
-| comparator_weight_cm_down | own | at most 0.34 | 0.2014 | 0.2576 | 0.1697 |  | 0.08243 |
-| comparator_weight_cm_up | own | at least 0.12 | 0.1538 | 0.1306 | 0.1501 |  | 0.01062 |
-| comparator_weight_full | own | 0.12 to 0.34 | 0.1731 | 0.1969 | 0.1541 |  | 0.03408 |
-| dac_overlap | own | at most 0 ns | 0 | 0 | 0 |  | 0 ns |
-| doubler_level | own | at least 1.7 | 1.788 | 1.804 | 1.718 |  | 0.01817 |
-| gate_stress | own | at most 1.32 V |  |  | 1.319 |  | 0.0011 V |
-| held_refp_gate | own | at least 1.7 | 1.88 | 1.922 | 1.788 |  | 0.08764 |
-| level_shifter_delay | own | at most 100 ns | 5.284 | 7.747 | 3.794 |  | 92.25 ns |
-| loop_zero | own | 0.45 to 0.78 | 0.6785 | 0.6958 | 0.6399 |  | 0.0842 |
-| model_dead_zone | own | at most 0.4 % | 0.3 | 0.3 | 0.25 |  | 0.1 % |
-| model_noise_margin | own | at least 56 dB | 71.04 | 72.37 | 72.44 |  | 15.04 dB |
-| refp_plate_error | own | at most 0.5 mV |  | 0.002556 |  |  | 0.4974 mV |
-| ripple_agreement | own | at most 10 % | 1.39 | 6.19 | 3.32 |  | 3.81 % |
-| stack_middle_low | own | at least 0 mV |  |  | 51.46 |  | 51.46 mV |
+Each cell is the worst figure at that corner (the worst of the 30 mismatch samples, or their
+sigma), and the margin is the distance of the worst figure to its nearer limit. Rows marked spec are the specification's, the others the project's
+own. Rows that run at one corner name the reason in the configuration.
 
-The model's SNDR is lowest at slow, 73.3 dB, 17 dB above the limit, and with three times the
-comparator noise estimate it is 71.0 dB at tt. The model and the transistors give the same
-density at -0.15 full scale at tt (107 ones in 256) and differ by one count at slow and fast.
-The locked agreement row's description names +0.25 full scale. The agreement bench runs at
--0.15 full scale instead, so that its transistor run is not the modulator bench's run again. At
-+0.25 full scale the datasheet's transfer plot puts the transistors 0.005 above the model at tt.
-At fast, the model's leak bound (0.28 mV a cycle from the worst switch's 0.32 nA) is of that
-size: with the tt parameters at 0.65 V, adding 0.26 mV a cycle moves the model's count at this
-input from 107 to 108.
+| row | from | made on | limit | tt | slow | fast | other | margin |
+|---|---|---|---|---|---|---|---|---|
+| sndr | spec | model | at least 56 dB | 71.06 | 70.24 | 72.24 |  | 14.24 dB |
+| agreement | spec | extracted integrator1 and comparator | at most 0.01 | 0 | 0 | 0 |  | 0.01 |
+| comparator_decision | spec | extracted comparator | at most 200 ns |  | 132.8 |  |  | 67.17 ns |
+| comparator_mismatch_decision | spec | extracted comparator | at most 500 ns |  | 131 |  |  | 369 ns |
+| comparator_mismatch_errors | spec | extracted comparator | at most 0 |  | 0 |  |  | 0 |
+| comparator_offset_sigma | spec | extracted comparator | at most 10 mV |  | 2.82 |  |  | 7.18 mV |
+| decimator_bench | spec | RTL | at most 0 | 0 |  |  |  | 0 |
+| decimator_droop | spec | RTL | 2.6 to 2.8 dB | 2.736 |  |  |  | 0.064 dB |
+| decimator_reset | spec | RTL | at most 0 | 0 |  |  |  | 0 |
+| density | spec | extracted integrator1 and comparator | 0.605 to 0.645 | 0.625 | 0.625 | 0.6289 |  | 0.01609 |
+| density_typical | spec | extracted integrator1 and comparator | 0.605 to 0.645 | 0.625 |  |  |  | 0.02 |
+| doubler_boost | spec | schematic doublers, extracted integrator1 load | at least 1.7 |  | 1.789 |  |  | 0.08877 |
+| doubler_peak | spec | schematic doublers, extracted integrator1 load | at most 1.32 V |  |  | 1.275 |  | 0.04493 V |
+| doubler_startup | spec | schematic doublers, extracted integrator1 load | at most 8 cycles | 2 | 2 | 2 |  | 6 cycles |
+| flow_hold_slack | spec | flow | at least 0 ns | 0.1215 |  |  |  | 0.1215 ns |
+| flow_setup_slack | spec | flow | at least 0 ns | 1407 |  |  |  | 1407 ns |
+| flow_violations | spec | flow | at most 0 | 0 |  |  |  | 0 |
+| power | spec | extracted integrator1 and comparator | at most 1 uW | 0.2428 |  |  |  | 0.7572 uW |
+| power_stretch | spec | extracted integrator1 and comparator | at most 0.5 uW | 0.2428 |  |  |  | 0.2572 uW |
+| sndr_stretch | spec | model | at least 62 dB | 71.06 |  |  |  | 9.06 dB |
+| switch_leakage | spec | schematic | at most 0.5 nA |  |  | 0.3165 |  | 0.1835 nA |
+| common_mode_1 | own | extracted integrator1 and comparator | -30 to 30 mV | 21.93 | 20.03 | 24.03 |  | 5.968 mV |
+| common_mode_2 | own | extracted integrator1 and comparator | -30 to 30 mV | 25.81 | 22.83 | 29.68 |  | 0.3186 mV |
+| common_mode_split | own | extracted integrator1 and comparator | -15 to 15 mV | -3.88 | -2.803 | -5.649 |  | 9.351 mV |
+| comparator_noise | own | extracted comparator | at most 1 mV | 0.3204 | 0.2963 | 0.3473 |  | 0.6527 mV |
+| comparator_offset_budget | own | extracted comparator | at most 8 mV |  | 2.82 |  |  | 5.18 mV |
+| comparator_weight | own | extracted comparator | 0.15 to 0.25 | 0.1758 | 0.1868 | 0.1562 |  | 0.00625 |
+| comparator_weight_cm_down | own | extracted comparator | at most 0.34 | 0.2002 | 0.2551 | 0.166 |  | 0.08487 |
+| comparator_weight_cm_up | own | extracted comparator | at least 0.12 | 0.1514 | 0.1306 | 0.1465 |  | 0.01062 |
+| comparator_weight_full | own | extracted comparator | 0.12 to 0.34 | 0.1706 | 0.1953 | 0.1506 |  | 0.03055 |
+| dac_overlap | own | schematic doublers, extracted integrator1 load | at most 0 ns | 0 | 0 | 0 |  | 0 ns |
+| density_centre | own | extracted integrator1 and comparator | 0.617 to 0.633 | 0.625 | 0.625 | 0.6289 |  | 0.004094 |
+| doubler_level | own | schematic doublers, extracted integrator1 load | at least 1.7 | 1.782 | 1.798 | 1.711 |  | 0.01147 |
+| gate_stress | own | extracted integrator1, schematic doublers | at most 1.32 V |  |  | 1.309 |  | 0.0113 V |
+| held_refp_gate | own | schematic | at least 1.7 | 1.875 | 1.917 | 1.767 |  | 0.06681 |
+| level_shifter_delay | own | schematic | at most 100 ns | 5.284 | 7.747 | 3.794 |  | 92.25 ns |
+| loop_zero | own | model | 0.45 to 0.78 | 0.6651 | 0.6884 | 0.6259 |  | 0.0916 |
+| model_dead_zone | own | model | at most 0.4 % | 0.35 | 0.35 | 0.25 |  | 0.05 % |
+| model_noise_margin | own | model | at least 56 dB | 68.26 | 69.46 | 70.36 |  | 12.26 dB |
+| refp_plate_error | own | extracted integrator1, schematic integrator2 | at most 0.5 mV |  | 0.002472 |  |  | 0.4975 mV |
+| ripple_agreement | own | extracted integrator1 and comparator | at most 10 % | 0.03 | 1.77 | 1.7 |  | 8.23 % |
+| stack_middle_low | own | extracted integrator1, schematic doublers | at least 0 mV |  |  | 45.29 |  | 45.29 mV |
 
-At tt the 0.233 uW splits into 0.180 uW from vdd, 0.032 uW from refp and 0.022 uW from the
-1.2 V domain (both level shifters and their loads), and vcm takes back 0.7 nW.
+The model's SNDR is the lowest of eight noise seeds at each corner: 70.2 dB at slow, 14 dB above
+the limit (mean of the eight 71.6 dB), and 68.3 dB at tt with three times the comparator noise
+estimate. Only bins 0 and 1 are left out of the noise, where a periodic Hann window puts DC.
+The model's DC offset is printed apart, 0.013% of full scale at tt and 0.66% at fast, where the
+switch leakage bound (0.28 mV a cycle) sets it.
 
-Three margins are thin and are watched:
-- common_mode_2 at fast reads 29.1 mV against 30 mV. The extracted integrator1 raised both
-  common modes by about 4 mV over the schematic.
-- gate_stress reads 1.3189 V against 1.32 V, at the refp PMOS of the p side, whose plate dips
-  below ground while its gate is boosted.
-- The density at tt and fast is one count under its upper limit, because the extracted
-  integrator1's input stacking gain exceeds its reference gain by more than the schematic's.
+The modulator bench runs the transistors at +0.25 full scale, characterises the model at the
+same corner and runs it on the same input, cycles and start. Both gave 160 ones in 256 at tt and
+slow and 161 at fast, so the agreement reads 0 at every corner. The density sits at 0.625 at tt
+and slow, now that the extracted integrator1's input and reference stacking gains match within
+1% (stack_gain_ratio 0.999, 0.994 and 1.005 at tt, slow and fast).
+
+At tt the 0.243 uW splits into 0.184 uW from vdd, 0.038 uW from refp and 0.022 uW from the
+1.2 V domain (both level shifters and their loads), and vcm takes back 1.0 nW.
+
+Four margins are thin and are watched:
+- common_mode_2 at fast reads 29.68 mV against 30 mV, in the whole modulator. It read
+  29.12 mV in the CI run of commit 609564d, before the gains were matched.
+- model_dead_zone reads 0.35% at tt and slow against 0.4%, one step of the DC sweep. At slow
+  it steps to 0.40% at a weight of 0.206 and to 0.45% at 0.208, against the 0.197 measured.
+  These steps come from the DC sweep of `scripts/model_bench.py`, run once outside CI on the
+  slow parameters of the CI run of commit aa7ade5 with a and a_full scaled together.
+- doubler_level at fast reads 1.711 against 1.7.
+- comparator_weight at fast reads 0.156 against 0.15.
 
 The decimator flow's worst hold slack, 0.12 ns at fast, is the removal check from the reset
 synchroniser's output to an integrator flip-flop (the flow's final report), a path on one
 clock edge. The bit's own hold check lies half a period away.
 
-The extracted comparator has a systematic offset of -1.1 mV at fast, so its 1 mV decision
-fails at fast. The comparator_decision row runs at slow, where it holds, and the offset lies
-within the 8 mV budget. The model carries the offset that the weight deck measures at each
-corner. A layout with the latch twins mirrored removed the offset (+0.125 mV at every corner,
-the search's step next to zero) but was withdrawn, because CI runs of the whole modulator then
-stopped on refp (the note Transistor runs stopped on refp).
-
 ## Drawn blocks
 
-| block | area | budget | DRC | LVS | extracted wiring | own row on the block |
+| block | area | budget | DRC | LVS | extracted wiring | own rows on the block |
 |---|---|---|---|---|---|---|
-| integrator1 | 27,692 um2 | 30,000 um2 | clean | match | 788 fF | stack_gain_ratio 1.065 to 1.12: 1.088, 1.081, 1.096 at tt, slow, fast |
-| comparator | 1,585 um2 | 2,000 um2 | clean | match | 230 fF | comparator_decision 200 ns at most at slow: 135.2 ns |
+| integrator1 | 28,990 um2 | 30,000 um2 | clean | match (32 devices) | 837.6 fF | stack_gain_ratio 0.98 to 1.02: 0.999, 0.994, 1.005; loop_gain_ratio 0.98 to 1.02: 1.010, 1.004, 1.016 at tt, slow, fast |
+| comparator | 1,559 um2 | 2,000 um2 | clean | match (44 devices) | 224.4 fF | comparator_decision 200 ns at most at slow: 132.8 ns |
 
 The decimator is placed and routed by the flow: 22,597 um2 of standard cells on a
 68,025 um2 die at 40% utilisation.
@@ -155,10 +164,11 @@ The decimator is placed and routed by the flow: 22,597 um2 of standard cells on 
 Areas, DRC, LVS and the rows are from the same CI run (`signoff run` of each block's own
 configuration). integrator1 is an 8 by 8 array of 14.14 um cap_cmim units: C1 of both sides in
 a checkerboard, the four Cs at the centre, and a ring of 28 dummies, with the switches in a
-column on each side. The comparator has both input pairs in two rows of twelve fingers with
-dummies at the ends, the lower row the upper with every twin exchanged, and the latch mirrored
-about the same axis. The planted layout fault (a Cs plate track moved next to C1) fails
-stack_gain_ratio at every corner, and the comparator's planted schematic slip fails LVS.
+column on each side and Cr, 11.8 fF a side, beside its switches. The comparator has both input
+pairs in two rows of twelve fingers with dummies at the ends, the lower row the upper with every
+twin exchanged, and the latch with its twins mirrored about the same axis. The planted layout
+fault (a Cs plate track moved next to C1) fails stack_gain_ratio at every corner (0.964 to
+0.969), and the comparator's planted schematic slip fails LVS.
 
 ![integrator1](doc/integrator1_layout.png) ![comparator](doc/comparator_layout.png)
 
@@ -190,13 +200,15 @@ so a testbench takes it on the falling edge, as the decimator does. The paramete
 that the model bench prints at each corner (`signoff sim signoff/bazel.toml model --corner C`):
 
 ```systemverilog
-modulator #(.p1(0.9648), .p2(0.9488), .a(0.1892), .a_full(0.1842),
-            .gain_input(1.859), .gain_reference(1.708), .cs2_kick(0.0146),
-            .offset(0.34e-3), .noise(0.32e-3), .ktc_noise(11.3e-6), .leak(5.5e-6), .seed(1))
+modulator #(.p1(0.96178961358), .p2(0.94875132442), .a(0.1806640625), .a_full(0.17632378472),
+            .gain_input(1.7082581677), .gain_reference(1.7100355239), .cs2_kick(0.013920054858),
+            .offset(-2.44140625e-05), .noise(0.0003203730605996361),
+            .ktc_noise(1.2066273288553079e-05), .leak(5.509707332723135e-06), .seed(4))
   adc (.inp(inp), .inn(inn), .refp(refp), .refn(refn), .vdd(vdd), .clk(clk), .\bit (bitstream));
 ```
 
-These are the tt figures of the CI run named under Results. Noise enters as two seeded Gaussian
+These are the tt figures of the CI run named under Results, printed with every digit, and seed
+4 is the lowest of the eight seeds there (71.06 dB). Noise enters as two seeded Gaussian
 sequences: the comparator's at the summing input (an estimate from .noise, weighted by the
 preamplifier's integration window) and the kT/C of integrator1's sampling and sharing (an
 estimate from the extracted capacitors). The leak is the worst switch's off-current on one
@@ -242,14 +254,15 @@ carries no fill. LVS, metal fill and the equivalence check are not run.
 
 | command | what it does |
 |---|---|
-| `make` | runs the whole modulator at the typical corner (0.6 V, 27 C) and prints density and power |
+| `make` | runs the modulator bench at the typical corner (0.6 V, 27 C) and prints density, power and the agreement with the model |
 | `make test` | what CI runs: the Python tests, the layouts, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | builds the GDS of integrator1 and the comparator into `build/layout/` from `layout/` |
 | `make plots` | regenerates the PNG plots in `doc/` from the last sign-off run and the layouts, installing numpy, matplotlib and klayout into `build/plot-venv` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`doc/crossings.md`) |
 | `make loop-sweep` | the loop-weight sweep of the real-number model (`doc/loop_weight.md`) |
-| `signoff sim signoff/bazel.toml model --corner C` | the model's parameters, SNDR and DC sweep at one corner (about 5 CPU minutes) |
-| `signoff sim signoff/bazel.toml agreement --corner C` | the transistor modulator at -0.15 full scale against the model (about 45 CPU minutes) |
+| `make transfer` | the modulator bench at -0.15 full scale at tt, outside CI, for the datasheet's transfer plot (34.4 CPU minutes on commit ab7b11e) |
+| `signoff sim signoff/bazel.toml model --corner C` | the model's parameters, SNDR over eight noise seeds and DC sweep at one corner |
+| `signoff sim signoff/bazel.toml modulator --corner C` | the whole modulator at +0.25 full scale and the model on the same input, cycles and start |
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is
@@ -275,64 +288,58 @@ The project needs these tools on the machine:
 | `scripts/sndr.py`, `scripts/loop_sweep.py` | SNDR of a bitstream, and the loop-weight sweep on the model |
 | `model/` | the real-number SystemVerilog model of the loop and its Icarus testbench |
 | `scripts/characterise.py`, `scripts/model_bench.py` | the model's parameters from block decks at one corner, and the model bench (SNDR, SNDR at three times the noise, DC sweep) |
-| `scripts/agreement.py` | the agreement bench: the transistor modulator and the model at one DC input |
+| `scripts/modulator_bench.py` | the modulator bench: the transistor run at +0.25 full scale, the model characterised at the corner and run on the same input, and the density, power, common-mode and agreement figures |
 | `rtl/decimator.sv`, `bench/decimator/` | the sinc3 decimator and its self-checking Icarus testbench |
 | `scripts/decimator_bench.py`, `scripts/droop.py` | run the decimator bench on the model's bitstreams, and fit the droop |
 | `flow/decimator/`, `scripts/decimator_flow.py` | the decimator's OpenROAD flow configuration and constraints, and the script that runs it and reads its reports |
 | `bench/sources.py` | writes the piecewise-linear sources of the integrator, integrator1, doubler and gate stress testbenches |
 | `layout/` | klayout.db scripts that draw integrator1 and the comparator |
-| `scripts/plot_model.py`, `scripts/plot_modulator.py`, `scripts/plot_layout.py` | make the PNG plots in `doc/` from the run folders of the model, agreement, modulator and doubler benches and from the GDS |
+| `scripts/plot_model.py`, `scripts/plot_modulator.py`, `scripts/plot_layout.py` | make the PNG plots in `doc/` from the run folders of the model, modulator and doubler benches, of `make transfer` and from the GDS |
 | `scripts/results_table.py` | prints the results table below from a sign-off run's `spec/values.csv` |
-| `signoff/` | the configurations (`bazel.toml`, `integrator1.toml`, `comparator.toml`, and `crossings/` outside CI), the locked limits (an unchanged copy) and the pending list |
+| `signoff/` | the configurations (`bazel.toml`, `integrator1.toml`, `comparator.toml`, and `crossings/` and `transfer/` outside CI), the locked limits (an unchanged copy) and the pending list |
 | `tests/` | tests of the scripts and the bench sources, test cases and planted faults |
 | `doc/` | the datasheet, the design review table, the loop-weight sweep, the crossings and one note per design failure met |
 
 ## Run times
 
-The CI run of commit 609564d took 46 minutes of wall time and 244.8 CPU minutes (`/usr/bin/time`
-around `.ci/run`, nothing else running), against a budget of 150 CPU minutes, which a 2-core
-machine needs to end within 120 minutes. The six transistor runs of the modulator and agreement
-benches take 167 of those minutes. The modulator, agreement and model figures below are from
-that run, which they print themselves. The others were read with `/usr/bin/time` around
-`signoff sim` or `signoff run` during earlier work, with other simulations sharing the machine,
-so they carry up to a factor of 1.5 of load.
+The CI run named under Results took 52.5 minutes of wall time and 229.7 CPU minutes
+(`/usr/bin/time` around `.ci/run`, nothing else running), against a budget of 150 CPU minutes,
+which a 2-core machine needs to end within 120 minutes. The modulator and model figures below
+are the CPU seconds that those benches print. The others are the time from each run folder's
+first file to its last in the same run, one ngspice thread a run with up to eight runs side by
+side, so they stand for CPU time with the machine loaded.
 
 | bench | runs in CI | CPU a run |
 |---|---|---|
-| modulator (264 cycles) | tt, slow, fast | 26.6, 31.5 and 24.5 min (6.05, 7.16 and 5.56 s a cycle) |
-| agreement (characterisation and 264 cycles) | tt, slow, fast | 29.0, 33.8 and 27.2 min, of which the transistors 27.3, 32.0 and 25.4 min (6.20, 7.27 and 5.77 s a cycle) |
-| model | tt, slow, fast, and again for the planted Cs2 fault | 123 to 125 s |
-| decimator_flow | once | 14.7 min (`signoff sim`, one thread, during this work) |
-| decimator | once, and once for the planted comb fault | 20 s of simulation |
-| doubler | tt, slow, fast, fast at 0 C, 30 samples at slow | 75 s (30 samples at slow, -j 2) |
-| comparator_mismatch | 30 samples at slow | 30 s a sample (extracted comparator) |
-| comparator_weight | tt, slow, fast | 41, 46 and 36 s (`/usr/bin/time` around ngspice, commit 7cc515c's deck) |
-| comparator | slow | 56 s (extracted comparator) |
-| comparator_noise | tt, slow, fast | 26 to 36 s |
-| switch_leakage | tt, slow, fast | 55 s |
-| gate_stress | fast at 0 C | 150 s (extracted integrator1) |
-| integrator | slow | 25 s |
-| level_shifter | 6 (3 corners, 2 logic supplies) | 16 s |
-| signoff/integrator1.toml | DRC, LVS, extraction, 3 bench runs, planted fault | 190 s |
-| signoff/comparator.toml | DRC, LVS, extraction, 1 bench run, planted fault | 90 s |
+| modulator (characterisation, 264 transistor cycles, model) | tt, slow, fast | 40.6, 46.3 and 37.6 min (8.59, 9.92 and 7.86 s a transistor cycle) |
+| model | tt, slow, fast, and again for the planted Cs2 fault | 201, 198 and 195 s |
+| doubler | tt, slow, fast, fast at 0 C, 30 samples at slow | 59 to 84 s, 41.6 min in all |
+| comparator_mismatch | 30 samples at slow | 24 to 29 s, 12.4 min in all |
+| decimator_flow | once | 12.6 min |
+| comparator_weight | tt, slow, fast | 50 to 59 s |
+| switch_leakage | tt, slow, fast | 52 to 58 s |
+| comparator_noise | tt, slow, fast | 23 to 36 s |
+| comparator | slow | 54 s |
+| gate_stress | fast at 0 C | 127 s |
+| integrator | slow | 48 s |
+| level_shifter | 6 (3 corners, 2 logic supplies) | 15 to 23 s |
+| decimator | once, and once for the planted comb fault | 15 s |
+| signoff/integrator1.toml | DRC, LVS, extraction, 3 bench runs, planted fault | about 80 s |
+| signoff/comparator.toml | DRC, LVS, extraction, 1 bench run, planted fault | about 55 s |
 
-The modulator bench is 2.5 to 3.2 times the aim of 10 CPU minutes a corner, and the agreement
-bench repeats that transistor run at a second input, where 12 minutes were planned. The whole
-run also misses the aim of 30 minutes on 8 cores (46 minutes), since it can end no sooner than
-the slowest transistor run. The model bench (about 2 minutes against 3 planned) is within its
-plan and the decimator flow (14.7 against 10) is not. The agreement bench measures the model's
-parameters again, because benches share no results, which adds about 2 CPU minutes a corner.
-The attempts are in the note Modulator bench run time and solver failures. Both the benches
-and the CI budget are listed in `signoff/pending` (`modulator_run_time`, `ci_cpu_budget`).
+The three modulator runs take 125 of the 230 CPU minutes, and the doubler's 30 mismatch samples
+another 42. The modulator bench is 3.8 to 4.6 times the aim of 10 CPU minutes a corner. Its
+tolerances (KLU, trtol 15 and a 1 TOhm node shunt) were chosen so that no run stops on a NaN in
+the kit's PSP model, not for speed. The whole
+run also misses the aim of 30 minutes on 8 cores, since it can end no sooner than the slowest
+modulator run. The attempts are in the notes Modulator bench run time and solver failures and
+Transistor runs stopped on refp. Both the bench and the CI budget are listed in
+`signoff/pending` (`modulator_run_time`, `ci_cpu_budget`).
 
 ## Open items
 
 Every row not met and every part of the specification not built yet is listed in
-`signoff/pending` with its reason. Every row of the specification now runs and is met. The
-modulator and agreement benches and the CI run are over their CPU budgets, and no planted
-fault reaches comparator_mismatch_errors. Outside CI, `make crossings` with the drawn blocks
-misses two rows at ff, 0.65 V with wcs passives: the extracted comparator's 1 mV decision at
-70 C and gate_stress at 0 C (1.3201 V against 1.32 V). A mend of each, in the comparator layout
-and in the refp doublers, met both rows and was withdrawn, because CI runs of the whole modulator
-then stopped with "timestep too small" on refp. The note Crossings of the specification's ranges
-has the table.
+`signoff/pending` with its reason. Every row of the specification runs and is met. The
+modulator bench and the CI run are over their CPU budgets, and no planted fault reaches
+comparator_mismatch_errors. Outside CI, `make crossings` on commit bc08718 met every row at the
+crossings of the specification's ranges (the note Crossings of the specification's ranges).

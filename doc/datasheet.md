@@ -6,15 +6,15 @@ precharged sampling capacitors in series on each side and charge-shares them wit
 gives a passive gain of about two, and the second one is a plain switched-capacitor low-pass.
 A sinc3 decimator by 256 in the 1.2 V domain turns the bitstream into 25-bit words at 1 kS/s.
 
-Every figure is labelled by where it comes from. Transistor figures are ngspice 45 runs with
-the IHP SG13G2 models, with integrator1 and the comparator extracted from their layouts
-(capacitance only) and the other blocks from their hand-written netlists, which carry junction
-areas and estimated wire loads. Model figures are the real-number model in Icarus Verilog with
-the parameters that block decks measure at the same corner. Its noise is an estimate: the
-comparator's from .noise, weighted by the preamplifier's integration window, and the kT/C of
-integrator1 from its extracted capacitors, since ngspice's devices are silent in a transient.
-Unless a row says otherwise, the figures are from the CI run of commit 3274514 (`.ci/run` in a
-clean clone), as in the README.
+Every figure is labelled by what it was made on. Extracted figures are ngspice 45 runs with the
+IHP SG13G2 models in which integrator1, the comparator or both are extracted from their layouts
+(capacitance only), and every other block comes from its hand-written netlist, which carries
+junction areas and estimated wire loads. Schematic figures use the netlists alone. Model figures
+are the real-number model in Icarus Verilog with the parameters that block decks measure at the
+same corner. Its noise is an estimate: the comparator's from .noise, weighted by the
+preamplifier's integration window, and the kT/C of integrator1 from its extracted capacitors,
+since ngspice's devices are silent in a transient. Unless a row says otherwise, the figures are
+from the CI run of commit ab7b11e (`.ci/run` in a clean clone), as in the README.
 
 ## Pins
 
@@ -42,29 +42,36 @@ The decimator's ports (clk, rst_n, bit, data[24:0], valid) are listed in the REA
 
 ## Performance
 
-| parameter | source | condition | value | limit |
+| parameter | made on | condition | value | limit |
 |---|---|---|---|---|
-| SNDR in 250 Hz, -6 dBFS at 89.8 Hz, 65536 samples | model | tt, slow, fast | 74.5, 73.3, 74.5 dB | 56 dB (62 dB at tt, stretch) |
-| SNDR with three times the comparator noise | model | tt, slow, fast | 71.0, 72.4, 72.4 dB | 56 dB |
-| inputs around zero at exactly half density | model | tt, slow, fast | 0.30, 0.30, 0.25% of full scale | 0.4% |
-| ones-density at +0.25 full scale | transistors | tt, slow, fast | 0.641, 0.633, 0.641 | 0.605 to 0.645 |
-| ones-density at -0.15 full scale, transistors and model | transistors, model | tt, slow, fast | 0.418 and 0.418, 0.418 and 0.422, 0.418 and 0.422 | within 0.01 |
-| rms of v1 at the end of phase 1, model against transistors | transistors, model | tt, slow, fast | 1.4, 6.2, 3.3% | 10% |
-| power from vdd, refp, vcm and the 1.2 V domain | transistors | tt | 0.233 uW | 1.0 uW (0.5 uW stretch) |
-| comparator decision, 1 mV at the summing input | transistors | slow | 135 ns | 200 ns |
-| comparator decision, +-50 mV, 30 mismatch samples | transistors | slow | 149 ns worst | 500 ns |
-| comparator offset sigma at the summing input | transistors | slow, 30 samples | 2.1 mV | 10 mV |
-| comparator noise at the summing input | transistors, estimate from .noise | tt, slow, fast | 0.32, 0.30, 0.35 mV | 1 mV |
-| boosted gate at the end of its phase, over vdd | transistors | slow, 30 samples | 1.795 worst | 1.7 |
-| boosted gate peak | transistors | fast, 0 C | 1.290 V | 1.32 V |
-| worst gate-to-terminal voltage at +-0.5 full scale | transistors | fast, 0 C | 1.319 V | 1.32 V |
-| doubler start-up after a 10 us supply ramp | transistors | every corner | 2 cycles | 8 cycles |
-| off-leakage of a booster-driven switch | transistors | fast, 70 C | 0.317 nA | 0.5 nA |
+| SNDR in 250 Hz, -6 dBFS at 89.8 Hz, 65536 samples, lowest of 8 noise seeds | model | tt, slow, fast | 71.1, 70.2, 72.2 dB | 56 dB (62 dB at tt, stretch) |
+| the same, mean of the 8 seeds | model | tt, slow, fast | 72.0, 71.6, 73.2 dB | |
+| SNDR with three times the comparator noise, lowest of 8 seeds | model | tt, slow, fast | 68.3, 69.5, 70.4 dB | 56 dB |
+| DC offset of the tone streams | model | tt, slow, fast | 0.013, 0.001, 0.66% of full scale | |
+| inputs around zero at exactly half density | model | tt, slow, fast | 0.35, 0.35, 0.25% of full scale | 0.4% |
+| ones-density at +0.25 full scale | extracted integrator1 and comparator | tt, slow, fast | 0.625, 0.625, 0.629 | 0.605 to 0.645 |
+| model against transistors on that density, same input, cycles and start | extracted integrator1 and comparator, model | tt, slow, fast | 0, 0, 0 | 0.01 |
+| rms of v1 at the end of phase 1, model against transistors | extracted integrator1 and comparator, model | tt, slow, fast | 0.03, 1.77, 1.70% | 10% |
+| power from vdd, refp, vcm and the 1.2 V domain | extracted integrator1 and comparator | tt | 0.243 uW | 1.0 uW (0.5 uW stretch) |
+| comparator decision, 1 mV at the summing input | extracted comparator | slow | 132.8 ns | 200 ns |
+| comparator decision, +-50 mV, 30 mismatch samples | extracted comparator | slow | 131.0 ns worst | 500 ns |
+| comparator offset sigma at the summing input | extracted comparator | slow, 30 samples | 2.82 mV | 10 mV |
+| comparator noise at the summing input | extracted comparator, estimate from .noise | tt, slow, fast | 0.32, 0.30, 0.35 mV | 1 mV |
+| boosted gate at the end of its phase, over vdd | schematic doublers, extracted integrator1 load | slow, 30 samples | 1.789 worst | 1.7 |
+| boosted gate peak | schematic doublers, extracted integrator1 load | fast, 0 C | 1.275 V | 1.32 V |
+| worst gate-to-terminal voltage at +-0.5 full scale | extracted integrator1, schematic doublers | fast, 0 C | 1.309 V | 1.32 V |
+| doubler start-up after a 10 us supply ramp | schematic doublers, extracted integrator1 load | every corner | 2 cycles | 8 cycles |
+| off-leakage of a booster-driven switch | schematic | fast, 70 C | 0.317 nA | 0.5 nA |
 | decimator droop at 250 Hz against DC | RTL | | 2.736 dB | 2.6 to 2.8 dB |
 | decimator words against a direct sum, 949 words | RTL | | 0 failures | 0 |
 | unknown output bits after reset | RTL | | 0 | 0 |
 | decimator setup and hold slack, slow and fast, 5% derate | flow | | 1406.8 and 0.12 ns | 0 or more |
 | decimator routing and DRC violations | flow | | 0 | 0 |
+
+The SNDR leaves out only bins 0 and 1 of the 65536-point spectrum, where a periodic Hann window
+puts DC, so the tone streams' DC offset is not counted as noise and is given in its own row.
+At fast that offset comes from the model's leak, a bound that puts the worst switch's leakage on
+one side of C1 for a whole period.
 
 ## Model parameters
 
@@ -74,19 +81,24 @@ searched at the common modes that the integrator bench settles to.
 
 | parameter | tt | slow | fast | from |
 |---|---|---|---|---|
-| p1 | 0.9648 | 0.9652 | 0.9641 | integrator bench, extracted integrator1 |
-| p2 | 0.9488 | 0.9487 | 0.9484 | integrator bench |
-| stacking gain, input | 1.859 | 1.869 | 1.836 | integrator bench |
-| stacking gain, reference | 1.708 | 1.729 | 1.676 | integrator bench |
-| Cs2 share of v1 - v2 | 0.0146 | 0.0143 | 0.0151 | integrator bench |
-| integrator common modes against vcm | +19.9, +25.4 mV | +17.1, +20.2 mV | +23.9, +29.4 mV | integrator bench, extrapolated |
-| weight a, v1 within 20 mV | 0.189 | 0.203 | 0.167 | comparator weight deck at those common modes |
-| weight at 90 mV of v1 (secant) | 0.184 | 0.209 | 0.161 | same |
-| offset at the summing input | +0.34 mV | +0.12 mV | +0.93 mV | same |
+| p1 | 0.9618 | 0.9623 | 0.9610 | integrator bench, extracted integrator1 |
+| p2 | 0.9488 | 0.9488 | 0.9484 | integrator bench |
+| stacking gain, input | 1.708 | 1.721 | 1.687 | integrator bench |
+| stacking gain, reference | 1.710 | 1.731 | 1.678 | integrator bench |
+| Cs2 share of v1 - v2 | 0.0139 | 0.0137 | 0.0140 | integrator bench |
+| integrator common modes against vcm | +21.3, +23.8 mV | +18.6, +20.9 mV | +25.0, +27.2 mV | integrator bench, fixed point of the fitted cycle map |
+| weight a, v1 within 20 mV | 0.181 | 0.197 | 0.160 | comparator weight deck at those common modes |
+| weight at 90 mV of v1 (secant) | 0.176 | 0.205 | 0.154 | same |
+| offset at the summing input | -0.02 mV | 0.00 mV | -0.05 mV | same |
 | comparator noise, rms | 0.32 mV | 0.30 mV | 0.35 mV | .noise, estimate |
-| kT/C on v1 a cycle, rms | 11.3 uV | 10.2 uV | 12.9 uV | extracted Cs and C1, estimate |
-| leak on v1 a cycle | 5.5 uV | 0.06 uV | 284 uV | worst switch leakage on one side for a period, a bound |
-| loop filter zero, p2 - (1 - p2)/a | 0.679 | 0.696 | 0.640 | held to 0.45 to 0.78 |
+| kT/C on v1 a cycle, rms | 12.1 uV | 10.9 uV | 13.8 uV | extracted Cs and C1, estimate |
+| leak on v1 a cycle | 5.5 uV | 0.42 uV | 284 uV | worst switch leakage on one side for a period, a bound |
+| loop filter zero, p2 - (1 - p2)/a | 0.665 | 0.688 | 0.626 | held to 0.45 to 0.78 |
+
+The integrator bench is 48 cycles long, and the two common modes settle together over some 40
+cycles. The characteriser fits the map from one pair of cycles to the next to both common modes
+and takes its fixed point, which a 200-cycle run at slow and fast matched within 0.5 mV. The
+whole modulator at +0.25 full scale settles within 3 mV of these (+21.9 and +25.8 mV at tt).
 
 ## Choices for this kit
 
@@ -114,15 +126,15 @@ searched at the common modes that the integrator bench settles to.
   for the v2 pair, two for the v1 pair). The sweep and the choice are in the note Loop weight.
 - Capacitors. Cs is 0.3 pF, one 14.14 um cap_cmim unit. At OSR 512 its kT/C is 18 dB under the
   quantisation noise, so it is set by power and by the ratio to the plate parasitics. C1 is 16
-  units a side for p1 = 0.97 (0.965 extracted). Cs2 is 50 fF and C2 0.95 pF for p2 = 0.95, so
+  units a side for p1 = 0.97 (0.962 extracted). Cs2 is 50 fF and C2 0.95 pF for p2 = 0.95, so
   Cs2 takes only 1.5% of v1 - v2 when it connects.
 
 ## Area
 
 | block | area | source |
 |---|---|---|
-| integrator1 | 27,692 um2 | drawn |
-| comparator | 1,585 um2 | drawn |
+| integrator1 | 28,990 um2 | drawn |
+| comparator | 1,559 um2 | drawn |
 | decimator | 22,597 um2 of standard cells on a 68,025 um2 die | the OpenROAD flow |
 
 integrator2, the phase generator, the doublers and the level shifters are not drawn.
@@ -132,7 +144,7 @@ integrator2, the phase generator, the doublers and the level shifters are not dr
 | item | value | reason |
 |---|---|---|
 | Cs | 0.3 pF, one 14.14 um cap_cmim unit | kT/C is 18 dB under the quantisation noise at OSR 512, so Cs is set by power and parasitic ratio |
-| C1 | 4.8 pF a side, 16 units of 14.14 um in a common-centroid array | p1 = 0.965 extracted |
+| C1 | 4.8 pF a side, 16 units of 14.14 um in a common-centroid array | p1 = 0.962 extracted |
 | Cr | 11.8 fF a side, a 2.75 um cap_cmim beside its switches | matches the input and reference stacking gains within 1% on the extracted block |
 | Cs2, C2 | 50 fF and 0.95 pF a side | p2 = 0.95, and Cs2 takes only 1.5% of v1 - v2 when it connects |
 | comparator input pairs | PMOS, 0.4 um fingers of 0.5 um length: ten a device for v2, two for v1, common centroid | weight a = 0.2 by finger count, input common mode vcm = vdd/4 |
@@ -153,18 +165,19 @@ and the two sides' charges cancel in common mode. The model carries both gains, 
 
 ![Model spectrum](model_spectrum.png)
 
-The model's output spectrum at slow, the corner with the lowest SNDR, from the
-model bench's bitstream in the CI run, Hann window, normalised to the tone. The dashed line is
+The model's output spectrum at slow and noise seed 3, the corner and seed with the lowest SNDR
+(70.2 dB), from the model bench's bitstream in the CI run, Hann window, normalised to the tone. The dashed line is
 the 250 Hz band edge.
 
 ![Density against DC input](model_transfer.png)
 
 The model's ones-density at tt against DC input, less the ideal (1 + input)/2, over 16384
-cycles a point, with the transistor points of the modulator bench (+0.25 full scale) and the
-agreement bench (-0.15 full scale) at tt, each over 256 cycles. The slope of the offset from
-the ideal is the ratio of the input and reference stacking gains. At -0.15 full scale the
-transistors lie on the model's curve, and at +0.25 full scale 0.005 above it (1.3 counts in
-256).
+cycles a point, with the transistor points of the modulator bench (+0.25 full scale, CI run)
+and of `make transfer` (-0.15 full scale, on the same commit) at tt, each over 256 cycles. The
+slope of the offset from the ideal is the ratio of the input and reference stacking gains,
+which Cr brought to within 0.2% at tt. Both transistor points lie within 0.001 of the model's
+curve, under a third of a count in 256. Over the same 256 cycles and start, the model gives 160
+ones at +0.25 full scale, as the transistors do, and 108 at -0.15 against the transistors' 109.
 
 ![Modulator at tt](modulator_tt.png)
 
@@ -177,8 +190,9 @@ Four of the seven boosted gates from the supply ramp, doubler bench at tt.
 
 ![integrator1](integrator1_layout.png) ![comparator](comparator_layout.png)
 
-The layouts of integrator1 (161.7 by 186.4 um with its margin) and the comparator (32.6 by
-54.0 um), drawn from the GDS that `make layout` builds.
+The layouts of integrator1 (156.5 by 185.2 um) and the comparator (30.6 by 51.0 um), drawn
+from the GDS that `make layout` builds.
 
 All plots were made by `make plots` (`scripts/plot_model.py`, `scripts/plot_modulator.py` and
-`scripts/plot_layout.py`) from the run folders of the CI run.
+`scripts/plot_layout.py`) from the run folders of the CI run and of `make transfer` on the same
+commit.
