@@ -74,8 +74,9 @@ scripts/results_table.py build/signoff/bazel/spec/values.csv signoff/bazel.toml 
 ```
 
 Each cell is the worst figure at that corner (the worst of the 30 mismatch samples, or their
-sigma), and the margin is the distance of the worst figure to its nearer limit. Rows marked spec are the specification's, the others the project's
-own. Rows that run at one corner name the reason in the configuration.
+sigma), and the margin is the distance of the worst figure to its nearer limit. Rows marked
+spec are the specification's, the others the project's own. Rows that run at one corner name
+the reason in the configuration.
 
 | row | from | made on | limit | tt | slow | fast | other | margin |
 |---|---|---|---|---|---|---|---|---|
