@@ -142,7 +142,8 @@ Four margins are thin and are watched:
 - common_mode_2 at fast reads 29.68 mV against 30 mV, in the whole modulator. It read
   29.12 mV in the CI run of commit 609564d, before the gains were matched.
 - model_dead_zone reads 0.35% at tt and slow against 0.4%, one step of the DC sweep. At slow
-  it steps to 0.40% at a weight of 0.206 and to 0.45% at 0.208, against the 0.197 measured.
+  it reads 0.35% at weights from 0.180 to 0.202, 0.40% at 0.206 and 0.45% at 0.208, against
+  the 0.197 measured.
   These steps come from the DC sweep of `scripts/model_bench.py`, run once outside CI on the
   slow parameters of the CI run of commit aa7ade5 with a and a_full scaled together.
 - doubler_level at fast reads 1.711 against 1.7.
@@ -310,32 +311,34 @@ are the CPU seconds that those benches print. The others are the time from each 
 first file to its last in the same run, one ngspice thread a run with up to eight runs side by
 side, so they stand for CPU time with the machine loaded.
 
-| bench | runs in CI | CPU a run |
-|---|---|---|
-| modulator (characterisation, 264 transistor cycles, model) | tt, slow, fast | 40.6, 46.3 and 37.6 min (8.59, 9.92 and 7.86 s a transistor cycle) |
-| model | tt, slow, fast, and again for the planted Cs2 fault | 201, 198 and 195 s |
-| doubler | tt, slow, fast, fast at 0 C, 30 samples at slow | 59 to 84 s, 41.6 min in all |
-| comparator_mismatch | 30 samples at slow | 24 to 29 s, 12.4 min in all |
-| decimator_flow | once | 12.6 min |
-| comparator_weight | tt, slow, fast | 50 to 59 s |
-| switch_leakage | tt, slow, fast | 52 to 58 s |
-| comparator_noise | tt, slow, fast | 23 to 36 s |
-| comparator | slow | 54 s |
-| gate_stress | fast at 0 C | 127 s |
-| integrator | slow | 48 s |
-| level_shifter | 6 (3 corners, 2 logic supplies) | 15 to 23 s |
-| decimator | once, and once for the planted comb fault | 15 s |
-| signoff/integrator1.toml | DRC, LVS, extraction, 3 bench runs, planted fault | about 80 s |
-| signoff/comparator.toml | DRC, LVS, extraction, 1 bench run, planted fault | about 55 s |
+| bench | runs in CI | CPU a run | budget a run |
+|---|---|---|---|
+| modulator (characterisation, 264 transistor cycles, model) | tt, slow, fast | 40.6, 46.3 and 37.6 min (8.59, 9.92 and 7.86 s a transistor cycle) | 12 min, missed |
+| model | tt, slow, fast, and again for the planted Cs2 fault | 201, 198 and 195 s | 3 min, missed by up to 21 s |
+| doubler | tt, slow, fast, fast at 0 C, 30 samples at slow | 59 to 84 s, 41.6 min in all | 1 min a deck and 30 s a mismatch sample, missed |
+| comparator_mismatch | 30 samples at slow | 24 to 29 s, 12.4 min in all | 30 s a sample |
+| decimator_flow | once | 12.6 min | 10 min, missed |
+| comparator_weight | tt, slow, fast | 50 to 59 s | 1 min |
+| switch_leakage | tt, slow, fast | 52 to 58 s | 1 min |
+| comparator_noise | tt, slow, fast | 23 to 36 s | 1 min |
+| comparator | slow | 54 s | 1 min |
+| gate_stress | fast at 0 C | 127 s | 1 min, missed |
+| integrator | slow | 48 s | 1 min |
+| level_shifter | 6 (3 corners, 2 logic supplies) | 15 to 23 s | 1 min |
+| decimator | once, and once for the planted comb fault | 15 s | 1 min |
+| signoff/integrator1.toml | DRC, LVS, extraction, 3 bench runs, planted fault | about 80 s (signoff's own times) | 4 min for DRC, LVS and extraction |
+| signoff/comparator.toml | DRC, LVS, extraction, 1 bench run, planted fault | about 55 s (signoff's own times) | 4 min for DRC, LVS and extraction |
+
+The budgets are those of the Bazel architecture (section Benches and rows), in CPU on one
+thread for a bench at one corner.
 
 The three modulator runs take 125 of the 230 CPU minutes, and the doubler's 30 mismatch samples
 another 42. The modulator bench is 3.8 to 4.6 times the aim of 10 CPU minutes a corner. Its
 tolerances (KLU, trtol 15 and a 1 TOhm node shunt) were chosen so that no run stops on a NaN in
-the kit's PSP model, not for speed. The whole
-run also misses the aim of 30 minutes on 8 cores, since it can end no sooner than the slowest
-modulator run. The attempts are in the notes Modulator bench run time and solver failures and
-Transistor runs stopped on refp. Both the bench and the CI budget are listed in
-`signoff/pending` (`modulator_run_time`, `ci_cpu_budget`).
+the kit's PSP model, not for speed. The whole run also misses the aim of 30 minutes on 8 cores,
+since it can end no sooner than the slowest modulator run. The attempts are in the notes
+Modulator bench run time and solver failures and Transistor runs stopped on refp. Both the bench
+and the CI budget are listed in `signoff/pending` (`modulator_run_time`, `ci_cpu_budget`).
 
 ## Open items
 

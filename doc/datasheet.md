@@ -166,8 +166,8 @@ and the two sides' charges cancel in common mode. The model carries both gains, 
 ![Model spectrum](model_spectrum.png)
 
 The model's output spectrum at slow and noise seed 3, the corner and seed with the lowest SNDR
-(70.2 dB), from the model bench's bitstream in the CI run, Hann window, normalised to the tone. The dashed line is
-the 250 Hz band edge.
+(70.2 dB), from the model bench's bitstream in the CI run, Hann window, normalised to the tone.
+The dashed line is the 250 Hz band edge.
 
 ![Density against DC input](model_transfer.png)
 

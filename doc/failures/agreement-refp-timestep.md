@@ -34,7 +34,7 @@ KLU takes other Newton iterates on the same circuit, but it is no cure by itself
 meets a wild iterate moves with every setting, and at slow a run stops about as often as not.
 Each trial below is a whole 264-cycle deck as `signoff sim` wrote it at that commit, rerun by
 ngspice with only its options changed (run folders build/repro, build/klu-*, build/t*, build/try*
-and build/klu15-slow in worktrees of 640693f, 286b19d and b1a6580). Densities are over the 256
+and build/klu15-slow in worktrees of 640693f, 286b19d and b1a6580, not kept). Densities are over the 256
 counted cycles, and v1 rms is the deck's rms of v1 over them.
 
 | deck | options | result | Newton iterations | CPU |

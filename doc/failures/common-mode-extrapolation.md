@@ -12,11 +12,14 @@ three windows six cycles apart, as if it settled as one exponential. The two com
 together (Cs2 carries v1's common mode into C2 every cycle), with time constants of about 13 and
 39 cycles. The extrapolation put cm2 3 to 4 mV too high, and in weak inversion at slow the
 weight rises about 2.7% a millivolt of split, so a read 8% high. In the model, a at slow sets the
-dead zone in steps: 0.45% at 0.2124, 0.40% at 0.206 and 0.35% from 0.20 down to 0.18.
+dead zone in steps: 0.45% at 0.2124, 0.40% at 0.206 and 0.35% from 0.202 down to 0.180. These
+steps come from the DC sweep of scripts/model_bench.py on the slow parameters of that CI run
+with a and a_full scaled together, run once outside CI.
 
 We ran bench/integrator.sp lengthened to 200 cycles (the same alternating pattern, written by
 `integrator_gate(..., cycles=200)` of bench/sources.py, and a 781.25 us transient) once at slow
-and at fast on the tree of aa7ade5, outside CI. Its last ten cycles read:
+and at fast on the tree of aa7ade5, outside CI, and set the mean of its last ten cycles beside
+the old extrapolation and the new fit of the 48-cycle run:
 
 | corner | extrapolation of the 48-cycle run | fit of the 48-cycle run | 200-cycle run, last ten cycles |
 |---|---|---|---|
