@@ -439,3 +439,9 @@ runs were reproduced. The findings are numbered on from the table above.
        point, within 0.5 mV of the 200-cycle run at slow and fast
      - row ``model_dead_zone``; tests of the fit in ``tests/test_characterise.py``; the note
        Integrators' common modes taken from a one-exponential extrapolation
+   * - 33
+     - The datasheet held every device to 1.32 V. The 1.2 V level shifters' xb dips below
+       ground on falling input edges, exceeding it at vdd_logic 1.2 V or more.
+     - false claim
+     - datasheet narrowed; no requirement covers them
+     - none

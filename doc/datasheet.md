@@ -59,7 +59,7 @@ The decimator's ports (clk, rst_n, bit, data[24:0], valid) are listed in the REA
 | comparator noise at the summing input | extracted comparator, estimate from .noise | tt, slow, fast | 0.32, 0.30, 0.35 mV | 1 mV |
 | boosted gate at the end of its phase, over vdd | schematic doublers, extracted integrator1 load | slow, 30 samples | 1.789 worst | 1.7 |
 | boosted gate peak | schematic doublers, extracted integrator1 load | fast, 0 C | 1.275 V | 1.32 V |
-| worst gate-to-terminal voltage at +-0.5 full scale | extracted integrator1, schematic doublers | fast, 0 C | 1.309 V | 1.32 V |
+| worst gate-to-terminal voltage of the phase generator, doublers and integrators at +-0.5 full scale | extracted integrator1, schematic doublers | fast, 0 C | 1.309 V | 1.32 V |
 | doubler start-up after a 10 us supply ramp | schematic doublers, extracted integrator1 load | every corner | 2 cycles | 8 cycles |
 | off-leakage of a booster-driven switch | schematic | fast, 70 C | 0.317 nA | 0.5 nA |
 | decimator droop at 250 Hz against DC | RTL | | 2.736 dB | 2.6 to 2.8 dB |
@@ -114,10 +114,13 @@ whole modulator at +0.25 full scale settles within 3 mV of these (+21.9 and +25.
   fast. The refp switches are PMOS, on with the gate at 0 V and held off at the boosted level,
   so every booster-driven switch is held off hard.
 - 1.32 V on a boosted gate. sg13_lv is a 1.2 V device, and 1.32 V (1.2 V and 10%) is taken as
-  the limit for every gate-to-terminal voltage. Each doubler charges a pump capacitor to vdd
-  and stacks it on vdd, so its peak follows the supply, 1.29 V at 0.65 V, fast, 0 C. The stack
-  switches close together so that the middle node never drops below ground, which would add
-  its excursion across a boosted gate.
+  the limit for every gate-to-terminal voltage in the phase generator, the doublers and the
+  integrators. The two 1.2 V level shifters are not held to it. On each falling input edge
+  their internal node xb dips below ground for about a nanosecond, which puts more than 1.32 V
+  across the gates of their output inverter and cross-coupled PMOS when vdd_logic is 1.2 V or
+  more. Each doubler charges a pump capacitor to vdd and stacks it on vdd, so its peak follows
+  the supply, 1.29 V at 0.65 V, fast, 0 C. The stack switches close together so that the
+  middle node never drops below ground, which would add its excursion across a boosted gate.
 - Loop weight a = 0.2. The comparator sums v2 and a times v1, which puts the loop filter's zero
   at p2 - (1 - p2)/a. At a = 1 that zero sits next to the second pole and the loop acts as a
   first-order one, with a dead zone of 1.35% of full scale around zero. At a = 0.1 the weight
