@@ -119,8 +119,9 @@ whole modulator at +0.25 full scale settles within 3 mV of these (+21.9 and +25.
   their internal node xb dips below ground for about a nanosecond, which puts more than 1.32 V
   across the gates of their output inverter and cross-coupled PMOS when vdd_logic is 1.2 V or
   more. Each doubler charges a pump capacitor to vdd and stacks it on vdd, so its peak follows
-  the supply, 1.29 V at 0.65 V, fast, 0 C. The stack switches close together so that the
-  middle node never drops below ground, which would add its excursion across a boosted gate.
+  the supply and is highest at 0.65 V (the boosted gate peak in the table above). The stack
+  switches close together so that the middle node never drops below ground, which would add
+  its excursion across a boosted gate.
 - Loop weight a = 0.2. The comparator sums v2 and a times v1, which puts the loop filter's zero
   at p2 - (1 - p2)/a. At a = 1 that zero sits next to the second pole and the loop acts as a
   first-order one, with a dead zone of 1.35% of full scale around zero. At a = 0.1 the weight
