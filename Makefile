@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: modulator test pytest layout signoff loop-sweep crossings transfer plots clean
+.PHONY: modulator test pytest layout wide-spacing signoff loop-sweep crossings transfer plots clean
 
 # Whole modulator and the model at the typical corner, with the rows on its figures
 modulator: layout $(PYTHON)
@@ -11,7 +11,7 @@ modulator: layout $(PYTHON)
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet pytest numpy
+	$(PYTHON) -m pip install --quiet pytest numpy klayout
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -24,10 +24,15 @@ build/layout/%.gds: layout/%.py
 
 layout: $(LAYOUTS)
 
+# The kit's wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f) on the drawn blocks. The kit's DRC
+# deck reports none of them on two wide Metal5 plates 0.26 um apart, so this stands in for them.
+wide-spacing: layout $(PYTHON)
+	$(PYTHON) scripts/wide_spacing.py $(LAYOUTS)
+
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: pytest layout signoff
+test: pytest layout wide-spacing signoff
 
 # Loop-weight sweep of the real-number model, recorded in doc/loop_weight.md
 loop-sweep: $(PYTHON)

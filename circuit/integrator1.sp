@@ -42,7 +42,7 @@ xmsop sbp_t ph2 outp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 * holds r_n - r_p. In phase 2 k_p joins outp and sap_b goes to vcm, which puts that charge into
 * C1 with the reference's sign and no common mode. It makes up for the strays of the stack
 * middle node, which keep reference charge alone. k_p meets C1 only in phase 2.
-xcrp k_p sap_b cap_cmim w=2.75u l=2.75u       ; 11.8 fF, puts the extracted ratio at 0.99 to 1.01
+xcrp k_p sap_b cap_cmim w=2.63u l=2.63u       ; 10.8 fF, sized on the extracted block for ratios of 0.995 and 1.006 at tt
 * Minimum switches, since the ph1 and ph2 doublers carry them. k_p settles within a few ns.
 xmkap k_p ph1 san_b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
 xmkop k_p ph2 outp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
@@ -71,7 +71,7 @@ xmsmn san_t ph2 sbn_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 xmson sbn_t ph2 outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * N SIDE REFERENCE CHARGE
-xcrn k_n san_b cap_cmim w=2.75u l=2.75u
+xcrn k_n san_b cap_cmim w=2.63u l=2.63u
 xmkan k_n ph1 sap_b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
 xmkon k_n ph2 outn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
 xcbn vss san_b cap_cmim w=2.5u l=2.5u

@@ -385,7 +385,7 @@ runs were reproduced. The findings are numbered on from the table above.
        count from its limit, and the gain error grows toward the ends of the range. A
        reference-only charge at vdd/2 released near vdd/4 would have lifted cm1 by 16 to 19 mV.
      - degrades margin (accuracy)
-     - Cr of 11.8 fF a side between a new node and the side's own a plate. In phase 1 the node
+     - Cr of 10.8 fF a side between a new node and the side's own a plate. In phase 1 the node
        takes the other side's reference, in phase 2 it joins C1, so the charge has the
        reference's sign and none in common mode
      - rows ``stack_gain_ratio`` and ``loop_gain_ratio``, 0.98 to 1.02, in
@@ -445,3 +445,12 @@ runs were reproduced. The findings are numbered on from the table above.
      - false claim
      - datasheet narrowed; no requirement covers them
      - none
+   * - 34
+     - integrator1's cap_cmim lower plates, 15.34 um wide, stood 0.26 um apart along 16.69 um,
+       under the 0.6 um of M5.f, in 56 places. The kit's KLayout deck reported none of them.
+     - breaks a kit rule
+     - column pitch 15.95 um (0.61 um between plates); Cr resized to 10.8 fF for the gain
+       ratios
+     - ``make wide-spacing`` (``scripts/wide_spacing.py`` and its tests); rows
+       ``stack_gain_ratio`` and ``loop_gain_ratio``; the note integrator1's Metal5 plates
+       under the wide-line space

@@ -22,7 +22,7 @@ LABEL = {METAL2: (10, 25), METAL3: (30, 25)}
 # CAPACITOR ARRAY
 UNIT = 14.14                # cap_cmim side, 0.3 pF
 PLATE_MARGIN = 0.6          # Metal5 lower plate past the MIM
-PITCH_X = 15.6
+PITCH_X = 15.95             # Metal5 lower plates 15.34 um wide, 0.61 um apart (Mn.f: 0.6 um)
 PITCH_Y = 21.4              # every channel track clear of the plates of the row below
 ROWS = 8
 COLUMNS = 8
@@ -119,7 +119,7 @@ OTHER = {**P_NAMES, **N_NAMES}
 # route to the array centre carried more than Cr itself and lifted the common mode. k_p runs in
 # Metal4, over a sap_b strip inside the array. Beside Cr, on the same lower plate, a ballast
 # ties the a plate to vss.
-REFERENCE_SIDE = 2.75       # Cr, 11.8 fF with the kit's perimeter term
+REFERENCE_SIDE = 2.63       # Cr, 10.8 fF with the kit's perimeter term
 REFERENCE_X = 6.5           # MIM left edge from the array's left edge
 REFERENCE_Y = PITCH_Y - 5.7
 TAP_X = 4.9                 # k_p tap from the array's left edge

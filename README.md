@@ -257,8 +257,9 @@ carries no fill. LVS, metal fill and the equivalence check are not run.
 | command | what it does |
 |---|---|
 | `make` | runs the modulator bench at the typical corner (0.6 V, 27 C) and prints density, power and the agreement with the model |
-| `make test` | what CI runs: the Python tests, the layouts, then `signoff run` on each configuration in `signoff/` |
+| `make test` | what CI runs: the Python tests, the layouts, the wide-line spacing check, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | builds the GDS of integrator1 and the comparator into `build/layout/` from `layout/` |
+| `make wide-spacing` | the kit's wide-line spacing rules of Metal1 to Metal5 (M1.e, M1.f, Mn.e, Mn.f) on both drawn blocks, which the kit's KLayout deck does not report |
 | `make plots` | regenerates the PNG plots in `doc/` from the last sign-off run and the layouts, installing numpy, matplotlib and klayout into `build/plot-venv` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`doc/crossings.md`) |
 | `make loop-sweep` | the loop-weight sweep of the real-number model (`doc/loop_weight.md`) |
@@ -274,7 +275,7 @@ The project needs these tools on the machine:
   and the decimator.
 - The kit's OpenROAD flow (OpenROAD-flow-scripts at `$FLOW_HOME`, with Yosys and OpenROAD) for
   the decimator.
-- Python 3 with pytest and numpy, which `make test` installs from PyPI into `build/venv`.
+- Python 3 with pytest, numpy and klayout, which `make test` installs from PyPI into `build/venv`.
 
 `.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`.
 
@@ -296,6 +297,7 @@ The project needs these tools on the machine:
 | `flow/decimator/`, `scripts/decimator_flow.py` | the decimator's OpenROAD flow configuration and constraints, and the script that runs it and reads its reports |
 | `bench/sources.py` | writes the piecewise-linear sources of the integrator, integrator1, doubler and gate stress testbenches |
 | `layout/` | klayout.db scripts that draw integrator1 and the comparator |
+| `scripts/wide_spacing.py` | the kit's wide-line spacing rules of Metal1 to Metal5 on a GDS, with the values of the kit's rule table |
 | `scripts/plot_model.py`, `scripts/plot_modulator.py`, `scripts/plot_layout.py` | make the PNG plots in `doc/` from the run folders of the model, modulator and doubler benches, of `make transfer` and from the GDS |
 | `scripts/results_table.py` | prints the results table below from a sign-off run's `spec/values.csv` |
 | `signoff/` | the configurations (`bazel.toml`, `integrator1.toml`, `comparator.toml`, and `crossings/` and `transfer/` outside CI), the locked limits (an unchanged copy) and the pending list |

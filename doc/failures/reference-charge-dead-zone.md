@@ -16,9 +16,10 @@ reference gain from v1 after phase 1, which reads about 1% above the reference w
 loop sees over a whole cycle.
 
 ## Fix
-Cr is 11.8 fF. The integrator1 bench ratio reads 0.994 to 1.005 and the cycle-to-cycle ratio
-1.004 to 1.016 over tt, slow and fast. The model bench gives a dead zone of 0.35%, 0.40% and
-0.30% at tt, slow and fast, so slow now sits at the limit with no step to spare.
+Cr was made 11.8 fF. The integrator1 bench ratio read 0.994 to 1.005 and the cycle-to-cycle
+ratio 1.004 to 1.016 over tt, slow and fast. The model bench gave a dead zone of 0.35%, 0.40%
+and 0.30% at tt, slow and fast, so slow sat at the limit with no step to spare. Cr is now
+10.8 fF, as the note integrator1's Metal5 plates under the wide-line space tells.
 
 The CI run of commit aa7ade5 then read 0.45% at slow. The weight had been taken at common modes
 that the integrator bench extrapolated too far apart, as the note on the integrators' common modes
