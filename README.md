@@ -41,7 +41,7 @@ held against the transistors.
 
 ## Results
 
-The figures were made by `.ci/run` in a clean clone of commit ab7b11e with an empty HOME and
+The figures were made by `.ci/run` in a clean clone of commit 892db9b with an empty HOME and
 nothing else running, on this machine (8 cores). Later commits change only documents. The
 verdict was SIGNOFF PASS for each of the three configurations: `signoff/bazel.toml` (40 of 40
 specification and own rows over the corners and mismatch samples, and both of its planted
@@ -80,8 +80,8 @@ the reason in the configuration.
 
 | row | from | made on | limit | tt | slow | fast | other | margin |
 |---|---|---|---|---|---|---|---|---|
-| sndr | spec | model | at least 56 dB | 71.06 | 70.24 | 72.24 |  | 14.24 dB |
-| agreement | spec | extracted integrator1 and comparator | at most 0.01 | 0 | 0 | 0 |  | 0.01 |
+| sndr | spec | model | at least 56 dB | 71.87 | 70.21 | 71.36 |  | 14.21 dB |
+| agreement | spec | extracted integrator1 and comparator | at most 0.01 | 0 | 0 | 0.003906 |  | 0.006094 |
 | comparator_decision | spec | extracted comparator | at most 200 ns |  | 132.8 |  |  | 67.17 ns |
 | comparator_mismatch_decision | spec | extracted comparator | at most 500 ns |  | 131 |  |  | 369 ns |
 | comparator_mismatch_errors | spec | extracted comparator | at most 0 |  | 0 |  |  | 0 |
@@ -89,21 +89,21 @@ the reason in the configuration.
 | decimator_bench | spec | RTL | at most 0 | 0 |  |  |  | 0 |
 | decimator_droop | spec | RTL | 2.6 to 2.8 dB | 2.736 |  |  |  | 0.064 dB |
 | decimator_reset | spec | RTL | at most 0 | 0 |  |  |  | 0 |
-| density | spec | extracted integrator1 and comparator | 0.605 to 0.645 | 0.625 | 0.625 | 0.6289 |  | 0.01609 |
+| density | spec | extracted integrator1 and comparator | 0.605 to 0.645 | 0.625 | 0.625 | 0.625 |  | 0.02 |
 | density_typical | spec | extracted integrator1 and comparator | 0.605 to 0.645 | 0.625 |  |  |  | 0.02 |
-| doubler_boost | spec | schematic doublers, extracted integrator1 load | at least 1.7 |  | 1.789 |  |  | 0.08877 |
-| doubler_peak | spec | schematic doublers, extracted integrator1 load | at most 1.32 V |  |  | 1.275 |  | 0.04493 V |
+| doubler_boost | spec | schematic doublers, extracted integrator1 load | at least 1.7 |  | 1.788 |  |  | 0.08831 |
+| doubler_peak | spec | schematic doublers, extracted integrator1 load | at most 1.32 V |  |  | 1.275 |  | 0.04489 V |
 | doubler_startup | spec | schematic doublers, extracted integrator1 load | at most 8 cycles | 2 | 2 | 2 |  | 6 cycles |
 | flow_hold_slack | spec | flow | at least 0 ns | 0.1215 |  |  |  | 0.1215 ns |
 | flow_setup_slack | spec | flow | at least 0 ns | 1407 |  |  |  | 1407 ns |
 | flow_violations | spec | flow | at most 0 | 0 |  |  |  | 0 |
-| power | spec | extracted integrator1 and comparator | at most 1 uW | 0.2428 |  |  |  | 0.7572 uW |
-| power_stretch | spec | extracted integrator1 and comparator | at most 0.5 uW | 0.2428 |  |  |  | 0.2572 uW |
-| sndr_stretch | spec | model | at least 62 dB | 71.06 |  |  |  | 9.06 dB |
+| power | spec | extracted integrator1 and comparator | at most 1 uW | 0.2422 |  |  |  | 0.7578 uW |
+| power_stretch | spec | extracted integrator1 and comparator | at most 0.5 uW | 0.2422 |  |  |  | 0.2578 uW |
+| sndr_stretch | spec | model | at least 62 dB | 71.87 |  |  |  | 9.87 dB |
 | switch_leakage | spec | schematic | at most 0.5 nA |  |  | 0.3165 |  | 0.1835 nA |
-| common_mode_1 | own | extracted integrator1 and comparator | -30 to 30 mV | 21.93 | 20.03 | 24.03 |  | 5.968 mV |
-| common_mode_2 | own | extracted integrator1 and comparator | -30 to 30 mV | 25.81 | 22.83 | 29.68 |  | 0.3186 mV |
-| common_mode_split | own | extracted integrator1 and comparator | -15 to 15 mV | -3.88 | -2.803 | -5.649 |  | 9.351 mV |
+| common_mode_1 | own | extracted integrator1 and comparator | -30 to 30 mV | 21.44 | 19.62 | 23.45 |  | 6.551 mV |
+| common_mode_2 | own | extracted integrator1 and comparator | -30 to 30 mV | 25.35 | 22.45 | 29.23 |  | 0.7714 mV |
+| common_mode_split | own | extracted integrator1 and comparator | -15 to 15 mV | -3.914 | -2.833 | -5.78 |  | 9.22 mV |
 | comparator_noise | own | extracted comparator | at most 1 mV | 0.3204 | 0.2963 | 0.3473 |  | 0.6527 mV |
 | comparator_offset_budget | own | extracted comparator | at most 8 mV |  | 2.82 |  |  | 5.18 mV |
 | comparator_weight | own | extracted comparator | 0.15 to 0.25 | 0.1758 | 0.1868 | 0.1562 |  | 0.00625 |
@@ -111,35 +111,36 @@ the reason in the configuration.
 | comparator_weight_cm_up | own | extracted comparator | at least 0.12 | 0.1514 | 0.1306 | 0.1465 |  | 0.01062 |
 | comparator_weight_full | own | extracted comparator | 0.12 to 0.34 | 0.1706 | 0.1953 | 0.1506 |  | 0.03055 |
 | dac_overlap | own | schematic doublers, extracted integrator1 load | at most 0 ns | 0 | 0 | 0 |  | 0 ns |
-| density_centre | own | extracted integrator1 and comparator | 0.617 to 0.633 | 0.625 | 0.625 | 0.6289 |  | 0.004094 |
-| doubler_level | own | schematic doublers, extracted integrator1 load | at least 1.7 | 1.782 | 1.798 | 1.711 |  | 0.01147 |
-| gate_stress | own | extracted integrator1, schematic doublers | at most 1.32 V |  |  | 1.309 |  | 0.0113 V |
+| density_centre | own | extracted integrator1 and comparator | 0.617 to 0.633 | 0.625 | 0.625 | 0.625 |  | 0.008 |
+| doubler_level | own | schematic doublers, extracted integrator1 load | at least 1.7 | 1.782 | 1.798 | 1.711 |  | 0.01093 |
+| gate_stress | own | extracted integrator1, schematic doublers | at most 1.32 V |  |  | 1.308 |  | 0.0115 V |
 | held_refp_gate | own | schematic | at least 1.7 | 1.875 | 1.917 | 1.767 |  | 0.06681 |
 | level_shifter_delay | own | schematic | at most 100 ns | 5.284 | 7.747 | 3.794 |  | 92.25 ns |
-| loop_zero | own | model | 0.45 to 0.78 | 0.6651 | 0.6884 | 0.6259 |  | 0.0916 |
+| loop_zero | own | model | 0.45 to 0.78 | 0.6652 | 0.6885 | 0.6265 |  | 0.0915 |
 | model_dead_zone | own | model | at most 0.4 % | 0.35 | 0.35 | 0.25 |  | 0.05 % |
-| model_noise_margin | own | model | at least 56 dB | 68.26 | 69.46 | 70.36 |  | 12.26 dB |
-| refp_plate_error | own | extracted integrator1, schematic integrator2 | at most 0.5 mV |  | 0.002472 |  |  | 0.4975 mV |
-| ripple_agreement | own | extracted integrator1 and comparator | at most 10 % | 0.03 | 1.77 | 1.7 |  | 8.23 % |
-| stack_middle_low | own | extracted integrator1, schematic doublers | at least 0 mV |  |  | 45.29 |  | 45.29 mV |
+| model_noise_margin | own | model | at least 56 dB | 69.5 | 69.35 | 69.19 |  | 13.19 dB |
+| refp_plate_error | own | extracted integrator1, schematic integrator2 | at most 0.5 mV |  | 0.00275 |  |  | 0.4972 mV |
+| ripple_agreement | own | extracted integrator1 and comparator | at most 10 % | 0.6 | 0.55 | 3.42 |  | 6.58 % |
+| stack_middle_low | own | extracted integrator1, schematic doublers | at least 0 mV |  |  | 45.45 |  | 45.45 mV |
 
 The model's SNDR is the lowest of eight noise seeds at each corner: 70.2 dB at slow, 14 dB above
-the limit (mean of the eight 71.6 dB), and 68.3 dB at tt with three times the comparator noise
+the limit (mean of the eight 72.1 dB), and 69.2 dB at fast with three times the comparator noise
 estimate. Only bins 0 and 1 are left out of the noise, where a periodic Hann window puts DC.
-The model's DC offset is printed apart, 0.013% of full scale at tt and 0.66% at fast, where the
+The model's DC offset is printed apart, 0.010% of full scale at tt and 0.66% at fast, where the
 switch leakage bound (0.28 mV a cycle) sets it.
 
 The modulator bench runs the transistors at +0.25 full scale, characterises the model at the
-same corner and runs it on the same input, cycles and start. Both gave 160 ones in 256 at tt and
-slow and 161 at fast, so the agreement reads 0 at every corner. The density sits at 0.625 at tt
-and slow, now that the extracted integrator1's input and reference stacking gains match within
-1% (stack_gain_ratio 0.999, 0.994 and 1.005 at tt, slow and fast).
+same corner and runs it on the same input, cycles and start. The transistors gave 160 ones in
+256 at every corner, and the model 160 at tt and slow and 161 at fast, so the agreement reads 0,
+0 and one count (0.0039). The density sits at 0.625 at every corner, now that the extracted
+integrator1's input and reference stacking gains match within 1% (stack_gain_ratio 0.995, 0.991
+and 1.001 at tt, slow and fast).
 
-At tt the 0.243 uW splits into 0.184 uW from vdd, 0.038 uW from refp and 0.022 uW from the
-1.2 V domain (both level shifters and their loads), and vcm takes back 1.0 nW.
+At tt the 0.242 uW splits into 0.184 uW from vdd, 0.037 uW from refp and 0.022 uW from the
+1.2 V domain (both level shifters and their loads), and vcm takes back 0.9 nW.
 
 Four margins are thin and are watched:
-- common_mode_2 at fast reads 29.68 mV against 30 mV, in the whole modulator. It read
+- common_mode_2 at fast reads 29.23 mV against 30 mV, in the whole modulator. It read
   29.12 mV in the CI run of commit 609564d, before the gains were matched.
 - model_dead_zone reads 0.35% at tt and slow against 0.4%, one step of the DC sweep. At slow
   it reads 0.35% at weights from 0.180 to 0.202, 0.40% at 0.206 and 0.45% at 0.208, against
@@ -157,20 +158,23 @@ clock edge. The bit's own hold check lies half a period away.
 
 | block | area | budget | DRC | LVS | extracted wiring | own rows on the block |
 |---|---|---|---|---|---|---|
-| integrator1 | 28,990 um2 | 30,000 um2 | clean | match (32 devices) | 837.6 fF | stack_gain_ratio 0.98 to 1.02: 0.999, 0.994, 1.005; loop_gain_ratio 0.98 to 1.02: 1.010, 1.004, 1.016 at tt, slow, fast |
+| integrator1 | 29,443 um2 | 30,000 um2 | clean | match (32 devices) | 826.8 fF | stack_gain_ratio 0.98 to 1.02: 0.995, 0.991, 1.001; loop_gain_ratio 0.98 to 1.02: 1.006, 1.002, 1.013 at tt, slow, fast |
 | comparator | 1,559 um2 | 2,000 um2 | clean | match (44 devices) | 224.4 fF | comparator_decision 200 ns at most at slow: 132.8 ns |
 
 The decimator is placed and routed by the flow: 22,597 um2 of standard cells on a
 68,025 um2 die at 40% utilisation.
 
 Areas, DRC, LVS and the rows are from the same CI run (`signoff run` of each block's own
-configuration). integrator1 is an 8 by 8 array of 14.14 um cap_cmim units: C1 of both sides in
-a checkerboard, the four Cs at the centre, and a ring of 28 dummies, with the switches in a
-column on each side and Cr, 11.8 fF a side, beside its switches. The comparator has both input
-pairs in two rows of twelve fingers with dummies at the ends, the lower row the upper with every
-twin exchanged, and the latch with its twins mirrored about the same axis. The planted layout
-fault (a Cs plate track moved next to C1) fails stack_gain_ratio at every corner (0.964 to
-0.969), and the comparator's planted schematic slip fails LVS.
+configuration). DRC there is the kit's KLayout deck, which does not report the kit's wide-line
+spacing rules of Metal1 to Metal5; `make wide-spacing` in the same run found none broken on
+either block. integrator1 is an 8 by 8 array of 14.14 um cap_cmim units, their Metal5 lower
+plates 0.61 um apart in a row (the 0.6 um of M5.f): C1 of both sides in a checkerboard, the
+four Cs at the centre, and a ring of 28 dummies, with the switches in a column on each side and
+Cr, 10.8 fF a side, beside its switches. The comparator has both input pairs in two rows of
+twelve fingers with dummies at the ends, the lower row the upper with every twin exchanged, and
+the latch with its twins mirrored about the same axis. The planted layout fault (a Cs plate
+track moved next to C1) fails stack_gain_ratio at every corner (0.960 to 0.963), and the
+comparator's planted schematic slip fails LVS.
 
 ![integrator1](doc/integrator1_layout.png) ![comparator](doc/comparator_layout.png)
 
@@ -202,15 +206,15 @@ so a testbench takes it on the falling edge, as the decimator does. The paramete
 that the model bench prints at each corner (`signoff sim signoff/bazel.toml model --corner C`):
 
 ```systemverilog
-modulator #(.p1(0.96178961358), .p2(0.94875132442), .a(0.1806640625), .a_full(0.17632378472),
-            .gain_input(1.7082581677), .gain_reference(1.7100355239), .cs2_kick(0.013920054858),
+modulator #(.p1(0.96225309051), .p2(0.94876946637), .a(0.1806640625), .a_full(0.17496744792),
+            .gain_input(1.7288344002), .gain_reference(1.7375864994), .cs2_kick(0.01412383138),
             .offset(-2.44140625e-05), .noise(0.0003203730605996361),
-            .ktc_noise(1.2066273288553079e-05), .leak(5.509707332723135e-06), .seed(4))
+            .ktc_noise(1.1952792054477657e-05), .leak(5.509707332723135e-06), .seed(3))
   adc (.inp(inp), .inn(inn), .refp(refp), .refn(refn), .vdd(vdd), .clk(clk), .\bit (bitstream));
 ```
 
 These are the tt figures of the CI run named under Results, printed with every digit, and seed
-4 is the lowest of the eight seeds there (71.06 dB). Noise enters as two seeded Gaussian
+3 is the lowest of the eight seeds there (71.87 dB). Noise enters as two seeded Gaussian
 sequences: the comparator's at the summing input (an estimate from .noise, weighted by the
 preamplifier's integration window) and the kT/C of integrator1's sampling and sharing (an
 estimate from the extracted capacitors). The leak is the worst switch's off-current on one
@@ -263,7 +267,7 @@ carries no fill. LVS, metal fill and the equivalence check are not run.
 | `make plots` | regenerates the PNG plots in `doc/` from the last sign-off run and the layouts, installing numpy, matplotlib and klayout into `build/plot-venv` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (`doc/crossings.md`) |
 | `make loop-sweep` | the loop-weight sweep of the real-number model (`doc/loop_weight.md`) |
-| `make transfer` | the modulator bench at -0.15 full scale at tt, outside CI, for the datasheet's transfer plot (34.4 CPU minutes on commit ab7b11e) |
+| `make transfer` | the modulator bench at -0.15 full scale at tt, outside CI, for the datasheet's transfer plot (22.5 CPU minutes on commit 892db9b) |
 | `signoff sim signoff/bazel.toml model --corner C` | the model's parameters, SNDR over eight noise seeds and DC sweep at one corner |
 | `signoff sim signoff/bazel.toml modulator --corner C` | the whole modulator at +0.25 full scale and the model on the same input, cycles and start |
 
@@ -306,7 +310,7 @@ The project needs these tools on the machine:
 
 ## Run times
 
-The CI run named under Results took 52.5 minutes of wall time and 229.7 CPU minutes
+The CI run named under Results took 28.5 minutes of wall time and 115.9 CPU minutes
 (`/usr/bin/time` around `.ci/run`, nothing else running), against a budget of 150 CPU minutes,
 which a 2-core machine needs to end within 120 minutes. The modulator and model figures below
 are the CPU seconds that those benches print. The others are the time from each run folder's
@@ -315,37 +319,42 @@ side, so they stand for CPU time with the machine loaded.
 
 | bench | runs in CI | CPU a run | budget a run |
 |---|---|---|---|
-| modulator (characterisation, 264 transistor cycles, model) | tt, slow, fast | 40.6, 46.3 and 37.6 min (8.59, 9.92 and 7.86 s a transistor cycle) | 12 min, missed |
-| model | tt, slow, fast, and again for the planted Cs2 fault | 201, 198 and 195 s | 3 min, missed by up to 21 s |
-| doubler | tt, slow, fast, fast at 0 C, 30 samples at slow | 59 to 84 s, 41.6 min in all | 1 min a deck and 30 s a mismatch sample, missed |
-| comparator_mismatch | 30 samples at slow | 24 to 29 s, 12.4 min in all | 30 s a sample |
-| decimator_flow | once | 12.6 min | 10 min, missed |
-| comparator_weight | tt, slow, fast | 50 to 59 s | 1 min |
-| switch_leakage | tt, slow, fast | 52 to 58 s | 1 min |
-| comparator_noise | tt, slow, fast | 23 to 36 s | 1 min |
-| comparator | slow | 54 s | 1 min |
-| gate_stress | fast at 0 C | 127 s | 1 min, missed |
-| integrator | slow | 48 s | 1 min |
-| level_shifter | 6 (3 corners, 2 logic supplies) | 15 to 23 s | 1 min |
-| decimator | once, and once for the planted comb fault | 15 s | 1 min |
-| signoff/integrator1.toml | DRC, LVS, extraction, 3 bench runs, planted fault | about 80 s (signoff's own times) | 4 min for DRC, LVS and extraction |
-| signoff/comparator.toml | DRC, LVS, extraction, 1 bench run, planted fault | about 55 s (signoff's own times) | 4 min for DRC, LVS and extraction |
+| modulator (characterisation, 264 transistor cycles, model) | tt, slow, fast | 21.1, 24.6 and 18.9 min (4.51, 5.31 and 4.02 s a transistor cycle) | 12 min, missed |
+| model | tt, slow, fast, and again for the planted Cs2 fault | 111, 109 and 107 s | 3 min |
+| doubler | tt, slow, fast, fast at 0 C, 30 samples at slow | 31 to 36 s a deck, 27 to 39 s a sample, 18.2 min in all | 1 min a deck and 30 s a mismatch sample, missed by 23 samples |
+| comparator_mismatch | 30 samples at slow | 11 to 21 s, 6.9 min in all | 30 s a sample |
+| decimator_flow | once | 5.5 min | 10 min |
+| comparator_weight | tt, slow, fast | 28 to 37 s | 1 min |
+| switch_leakage | tt, slow, fast | 28 to 30 s | 1 min |
+| comparator_noise | tt, slow, fast | 13 to 15 s | 1 min |
+| comparator | slow | 28 s | 1 min |
+| gate_stress | fast at 0 C | 72 s | 1 min, missed |
+| integrator | slow | 28 s | 1 min |
+| level_shifter | 6 (3 corners, 2 logic supplies) | 9 to 11 s | 1 min |
+| decimator | once, and once for the planted comb fault | 7 s | 1 min |
+| wide-spacing | once, both drawn blocks | under 1 s | |
+| signoff/integrator1.toml | DRC, LVS, extraction, 3 bench runs, planted fault | about 45 s (signoff's own times) | 4 min for DRC, LVS and extraction |
+| signoff/comparator.toml | DRC, LVS, extraction, 1 bench run, planted fault | about 34 s (signoff's own times) | 4 min for DRC, LVS and extraction |
 
 The budgets are those of the Bazel architecture (section Benches and rows), in CPU on one
 thread for a bench at one corner.
 
-The three modulator runs take 125 of the 230 CPU minutes, and the doubler's 30 mismatch samples
-another 42. The modulator bench is 3.8 to 4.6 times the aim of 10 CPU minutes a corner. Its
+The three modulator runs take 65 of the 116 CPU minutes, and the doubler's 30 mismatch samples
+another 16. The modulator bench is 1.9 to 2.5 times the aim of 10 CPU minutes a corner. Its
 tolerances (KLU, trtol 15 and a 1 TOhm node shunt) were chosen so that no run stops on a NaN in
-the kit's PSP model, not for speed. The whole run also misses the aim of 30 minutes on 8 cores,
-since it can end no sooner than the slowest modulator run. The attempts are in the notes
-Modulator bench run time and solver failures and Transistor runs stopped on refp. Both the bench
-and the CI budget are listed in `signoff/pending` (`modulator_run_time`, `ci_cpu_budget`).
+the kit's PSP model, not for speed. The whole run took 28.5 minutes on 8 cores, within the aim
+of 30, and can end no sooner than the slowest modulator run. The same benches took about twice
+as long in the CI run of commit ab7b11e (229.7 CPU minutes, the modulator 40.6, 46.3 and 37.6
+minutes), also with nothing else running on 8 cores, and the pending rows quote that run. The
+attempts are in the notes Modulator bench run time and solver failures and Transistor runs
+stopped on refp. Both the bench and the CI budget are listed in `signoff/pending`
+(`modulator_run_time`, `ci_cpu_budget`).
 
 ## Open items
 
 Every row not met and every part of the specification not built yet is listed in
 `signoff/pending` with its reason. Every row of the specification runs and is met. The
-modulator bench and the CI run are over their CPU budgets, and no planted fault reaches
-comparator_mismatch_errors. Outside CI, `make crossings` on commit bc08718 met every row at the
+modulator bench is over its CPU budget in both CI runs named above, the whole CI was over its
+budget in the run of commit ab7b11e and under it in the run of commit 892db9b, and no planted
+fault reaches comparator_mismatch_errors. Outside CI, `make crossings` on commit bc08718 met every row at the
 crossings of the specification's ranges (the note Crossings of the specification's ranges).

@@ -14,7 +14,7 @@ are the real-number model in Icarus Verilog with the parameters that block decks
 same corner. Its noise is an estimate: the comparator's from .noise, weighted by the
 preamplifier's integration window, and the kT/C of integrator1 from its extracted capacitors,
 since ngspice's devices are silent in a transient. Unless a row says otherwise, the figures are
-from the CI run of commit ab7b11e (`.ci/run` in a clean clone), as in the README.
+from the CI run of commit 892db9b (`.ci/run` in a clean clone), as in the README.
 
 ## Pins
 
@@ -44,22 +44,22 @@ The decimator's ports (clk, rst_n, bit, data[24:0], valid) are listed in the REA
 
 | parameter | made on | condition | value | limit |
 |---|---|---|---|---|
-| SNDR in 250 Hz, -6 dBFS at 89.8 Hz, 65536 samples, lowest of 8 noise seeds | model | tt, slow, fast | 71.1, 70.2, 72.2 dB | 56 dB (62 dB at tt, stretch) |
-| the same, mean of the 8 seeds | model | tt, slow, fast | 72.0, 71.6, 73.2 dB | |
-| SNDR with three times the comparator noise, lowest of 8 seeds | model | tt, slow, fast | 68.3, 69.5, 70.4 dB | 56 dB |
-| DC offset of the tone streams | model | tt, slow, fast | 0.013, 0.001, 0.66% of full scale | |
+| SNDR in 250 Hz, -6 dBFS at 89.8 Hz, 65536 samples, lowest of 8 noise seeds | model | tt, slow, fast | 71.9, 70.2, 71.4 dB | 56 dB (62 dB at tt, stretch) |
+| the same, mean of the 8 seeds | model | tt, slow, fast | 72.5, 72.1, 72.6 dB | |
+| SNDR with three times the comparator noise, lowest of 8 seeds | model | tt, slow, fast | 69.50, 69.35, 69.19 dB | 56 dB |
+| DC offset of the tone streams | model | tt, slow, fast | 0.010, 0.001, 0.66% of full scale | |
 | inputs around zero at exactly half density | model | tt, slow, fast | 0.35, 0.35, 0.25% of full scale | 0.4% |
-| ones-density at +0.25 full scale | extracted integrator1 and comparator | tt, slow, fast | 0.625, 0.625, 0.629 | 0.605 to 0.645 |
-| model against transistors on that density, same input, cycles and start | extracted integrator1 and comparator, model | tt, slow, fast | 0, 0, 0 | 0.01 |
-| rms of v1 at the end of phase 1, model against transistors | extracted integrator1 and comparator, model | tt, slow, fast | 0.03, 1.77, 1.70% | 10% |
-| power from vdd, refp, vcm and the 1.2 V domain | extracted integrator1 and comparator | tt | 0.243 uW | 1.0 uW (0.5 uW stretch) |
+| ones-density at +0.25 full scale | extracted integrator1 and comparator | tt, slow, fast | 0.625, 0.625, 0.625 | 0.605 to 0.645 |
+| model against transistors on that density, same input, cycles and start | extracted integrator1 and comparator, model | tt, slow, fast | 0, 0, 0.0039 (one count in 256) | 0.01 |
+| rms of v1 at the end of phase 1, model against transistors | extracted integrator1 and comparator, model | tt, slow, fast | 0.60, 0.55, 3.42% | 10% |
+| power from vdd, refp, vcm and the 1.2 V domain | extracted integrator1 and comparator | tt | 0.242 uW | 1.0 uW (0.5 uW stretch) |
 | comparator decision, 1 mV at the summing input | extracted comparator | slow | 132.8 ns | 200 ns |
 | comparator decision, +-50 mV, 30 mismatch samples | extracted comparator | slow | 131.0 ns worst | 500 ns |
 | comparator offset sigma at the summing input | extracted comparator | slow, 30 samples | 2.82 mV | 10 mV |
 | comparator noise at the summing input | extracted comparator, estimate from .noise | tt, slow, fast | 0.32, 0.30, 0.35 mV | 1 mV |
-| boosted gate at the end of its phase, over vdd | schematic doublers, extracted integrator1 load | slow, 30 samples | 1.789 worst | 1.7 |
+| boosted gate at the end of its phase, over vdd | schematic doublers, extracted integrator1 load | slow, 30 samples | 1.788 worst | 1.7 |
 | boosted gate peak | schematic doublers, extracted integrator1 load | fast, 0 C | 1.275 V | 1.32 V |
-| worst gate-to-terminal voltage of the phase generator, doublers and integrators at +-0.5 full scale | extracted integrator1, schematic doublers | fast, 0 C | 1.309 V | 1.32 V |
+| worst gate-to-terminal voltage of the phase generator, doublers and integrators at +-0.5 full scale | extracted integrator1, schematic doublers | fast, 0 C | 1.308 V | 1.32 V |
 | doubler start-up after a 10 us supply ramp | schematic doublers, extracted integrator1 load | every corner | 2 cycles | 8 cycles |
 | off-leakage of a booster-driven switch | schematic | fast, 70 C | 0.317 nA | 0.5 nA |
 | decimator droop at 250 Hz against DC | RTL | | 2.736 dB | 2.6 to 2.8 dB |
@@ -81,24 +81,24 @@ searched at the common modes that the integrator bench settles to.
 
 | parameter | tt | slow | fast | from |
 |---|---|---|---|---|
-| p1 | 0.9618 | 0.9623 | 0.9610 | integrator bench, extracted integrator1 |
-| p2 | 0.9488 | 0.9488 | 0.9484 | integrator bench |
-| stacking gain, input | 1.708 | 1.721 | 1.687 | integrator bench |
-| stacking gain, reference | 1.710 | 1.731 | 1.678 | integrator bench |
-| Cs2 share of v1 - v2 | 0.0139 | 0.0137 | 0.0140 | integrator bench |
-| integrator common modes against vcm | +21.3, +23.8 mV | +18.6, +20.9 mV | +25.0, +27.2 mV | integrator bench, fixed point of the fitted cycle map |
+| p1 | 0.9623 | 0.9627 | 0.9615 | integrator bench, extracted integrator1 |
+| p2 | 0.9488 | 0.9488 | 0.9485 | integrator bench |
+| stacking gain, input | 1.729 | 1.741 | 1.708 | integrator bench |
+| stacking gain, reference | 1.738 | 1.757 | 1.707 | integrator bench |
+| Cs2 share of v1 - v2 | 0.0141 | 0.0138 | 0.0142 | integrator bench |
+| integrator common modes against vcm | +20.5, +22.7 mV | +18.0, +20.3 mV | +24.4, +26.3 mV | integrator bench, fixed point of the fitted cycle map |
 | weight a, v1 within 20 mV | 0.181 | 0.197 | 0.160 | comparator weight deck at those common modes |
-| weight at 90 mV of v1 (secant) | 0.176 | 0.205 | 0.154 | same |
+| weight at 90 mV of v1 (secant) | 0.175 | 0.204 | 0.154 | same |
 | offset at the summing input | -0.02 mV | 0.00 mV | -0.05 mV | same |
 | comparator noise, rms | 0.32 mV | 0.30 mV | 0.35 mV | .noise, estimate |
-| kT/C on v1 a cycle, rms | 12.1 uV | 10.9 uV | 13.8 uV | extracted Cs and C1, estimate |
+| kT/C on v1 a cycle, rms | 12.0 uV | 10.8 uV | 13.7 uV | extracted Cs and C1, estimate |
 | leak on v1 a cycle | 5.5 uV | 0.42 uV | 284 uV | worst switch leakage on one side for a period, a bound |
-| loop filter zero, p2 - (1 - p2)/a | 0.665 | 0.688 | 0.626 | held to 0.45 to 0.78 |
+| loop filter zero, p2 - (1 - p2)/a | 0.6652 | 0.6885 | 0.6265 | held to 0.45 to 0.78 |
 
 The integrator bench is 48 cycles long, and the two common modes settle together over some 40
 cycles. The characteriser fits the map from one pair of cycles to the next to both common modes
 and takes its fixed point, which a 200-cycle run at slow and fast matched within 0.5 mV. The
-whole modulator at +0.25 full scale settles within 3 mV of these (+21.9 and +25.8 mV at tt).
+whole modulator at +0.25 full scale settles within 3 mV of these (+21.4 and +25.4 mV at tt).
 
 ## Choices for this kit
 
@@ -137,7 +137,7 @@ whole modulator at +0.25 full scale settles within 3 mV of these (+21.9 and +25.
 
 | block | area | source |
 |---|---|---|
-| integrator1 | 28,990 um2 | drawn |
+| integrator1 | 29,443 um2 | drawn |
 | comparator | 1,559 um2 | drawn |
 | decimator | 22,597 um2 of standard cells on a 68,025 um2 die | the OpenROAD flow |
 
@@ -149,7 +149,7 @@ integrator2, the phase generator, the doublers and the level shifters are not dr
 |---|---|---|
 | Cs | 0.3 pF, one 14.14 um cap_cmim unit | kT/C is 18 dB under the quantisation noise at OSR 512, so Cs is set by power and parasitic ratio |
 | C1 | 4.8 pF a side, 16 units of 14.14 um in a common-centroid array | p1 = 0.962 extracted |
-| Cr | 11.8 fF a side, a 2.75 um cap_cmim beside its switches | matches the input and reference stacking gains within 1% on the extracted block |
+| Cr | 10.8 fF a side, a 2.63 um cap_cmim beside its switches | matches the input and reference stacking gains within 1% on the extracted block |
 | Cs2, C2 | 50 fF and 0.95 pF a side | p2 = 0.95, and Cs2 takes only 1.5% of v1 - v2 when it connects |
 | comparator input pairs | PMOS, 0.4 um fingers of 0.5 um length: ten a device for v2, two for v1, common centroid | weight a = 0.2 by finger count, input common mode vcm = vdd/4 |
 | doubler pump | two cap_cmim of 14 to 18 um a side per instance | end level 1.7 vdd or more at slow, peak 2 vdd at most |
@@ -169,7 +169,7 @@ and the two sides' charges cancel in common mode. The model carries both gains, 
 
 ![Model spectrum](model_spectrum.png)
 
-The model's output spectrum at slow and noise seed 3, the corner and seed with the lowest SNDR
+The model's output spectrum at slow and noise seed 7, the corner and seed with the lowest SNDR
 (70.2 dB), from the model bench's bitstream in the CI run, Hann window, normalised to the tone.
 The dashed line is the 250 Hz band edge.
 
@@ -178,10 +178,11 @@ The dashed line is the 250 Hz band edge.
 The model's ones-density at tt against DC input, less the ideal (1 + input)/2, over 16384
 cycles a point, with the transistor points of the modulator bench (+0.25 full scale, CI run)
 and of `make transfer` (-0.15 full scale, on the same commit) at tt, each over 256 cycles. The
-slope of the offset from the ideal is the ratio of the input and reference stacking gains,
-which Cr brought to within 0.2% at tt. Both transistor points lie within 0.001 of the model's
-curve, under a third of a count in 256. Over the same 256 cycles and start, the model gives 160
-ones at +0.25 full scale, as the transistors do, and 108 at -0.15 against the transistors' 109.
+offset from the ideal reaches 0.0046 at the ends of the range, of which the ratio of the input
+and reference stacking gains, 0.995 at tt, makes 0.002. The transistor points lie 0.0012
+(+0.25) and 0.0001 (-0.15) from the model's curve, under a third of a count in 256. Over the
+same 256 cycles and start, the model gives 160 ones at +0.25 full scale, as the transistors do,
+and 108 at -0.15 against the transistors' 109.
 
 ![Modulator at tt](modulator_tt.png)
 
@@ -194,7 +195,7 @@ Four of the seven boosted gates from the supply ramp, doubler bench at tt.
 
 ![integrator1](integrator1_layout.png) ![comparator](comparator_layout.png)
 
-The layouts of integrator1 (156.5 by 185.2 um) and the comparator (30.6 by 51.0 um), drawn
+The layouts of integrator1 (159.0 by 185.2 um) and the comparator (30.6 by 51.0 um), drawn
 from the GDS that `make layout` builds.
 
 All plots were made by `make plots` (`scripts/plot_model.py`, `scripts/plot_modulator.py` and

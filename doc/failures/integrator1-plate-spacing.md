@@ -17,7 +17,10 @@ The column pitch is 15.95 um, 0.61 um between plates, and the block is 29,443 um
 `make wide-spacing`, part of `make test`, runs `scripts/wide_spacing.py` on both drawn blocks
 for the kit's four wide-line rules of Metal1 to Metal5.
 
-The wider gaps took coupling off the plates of the stack middle node, and the tt integrator1
-bench on the extracted block read stack_gain_ratio 0.989 with the 11.8 fF Cr. Cr is now
-10.8 fF a side (2.63 um), which reads 0.995 and loop_gain_ratio 1.006 at tt (`signoff sim
+The wider gaps took coupling off the lower plates: in `signoff extract` of the two layouts,
+sbp_b, the lower-plate side of the stack middle node, went from 53.1 to 50.1 fF, and the tt
+integrator1 bench on the extracted block read stack_gain_ratio 0.989 with the 11.8 fF Cr. Cr is
+now 10.8 fF a side (2.63 um), which reads 0.995 and loop_gain_ratio 1.006 at tt (`signoff sim
 signoff/integrator1.toml integrator1 --corner tt`).
+The CI run of commit 892db9b read stack_gain_ratio 0.995, 0.991 and 1.001 and loop_gain_ratio
+1.006, 1.002 and 1.013 at tt, slow and fast.
