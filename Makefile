@@ -25,7 +25,7 @@ build/layout/%.gds: layout/%.py
 layout: $(LAYOUTS)
 
 # The kit's wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f) on the drawn blocks. The kit's DRC
-# deck reports none of them on two wide Metal5 plates 0.26 um apart, so this stands in for them.
+# deck reported none of them on small layouts that break them, so this stands in for them.
 wide-spacing: layout $(PYTHON)
 	$(PYTHON) scripts/wide_spacing.py $(LAYOUTS)
 

@@ -3,8 +3,8 @@
 A space under the rule's value between two lines, at least one of them wider than the rule's
 width, over a parallel run longer than the rule's run, is a violation. The values are read from
 the kit's KLayout rule table. The kit's own deck (run_drc.py, tables metal1 and metaln) reported
-none of these rules on pairs of lines that break them by a third or more, among them two
-15.34 um Metal5 plates 0.26 um apart, so this check stands in for them.
+none of M1.e, M1.f, M2.f, M3.e and M5.f on small layouts that break them, among them two
+15.34 um Metal5 plates 0.26 um apart, so this check stands in for these rules.
 
     python scripts/wide_spacing.py GDS [GDS ...] [--rules JSON]
 

@@ -53,7 +53,7 @@ def plates(gap, left_width=15.34, right_width=15.34, height=16.69, layer=METAL5)
 
 
 def test_known_answer_metal5_plates(tmp_path):
-    # Two cap_cmim lower plates 0.26 um apart, as integrator1 had them: one M5.f place
+    # Two cap_cmim lower plates, 15.34 um wide, 0.26 um apart over 16.69 um: one M5.f place
     result = run(tmp_path, plates(0.26))
     assert result.returncode == 1
     found = counts(result)

@@ -9,8 +9,8 @@ deep and flat mode, reported none of them. `scripts/wide_spacing.py` finds the 5
 
 ## Cause
 The column pitch of 15.6 um met the plain Metal5 space (M5.b, 0.21 um) and nothing checked
-the wide-line space. The kit's deck does not report M1.e, M1.f, Mn.e or Mn.f on lines that
-break them by a third or more (`run_drc.py`, tables metal1 and metaln, on small test layouts).
+the wide-line space. The kit's deck reported none of M1.e, M1.f, M2.f, M3.e and M5.f
+on small test layouts that break them (`run_drc.py`, tables metal1 and metaln).
 
 ## Fix
 The column pitch is 15.95 um, 0.61 um between plates, and the block is 29,443 um2.
