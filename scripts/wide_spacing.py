@@ -64,28 +64,20 @@ def read_layout(path):
     return layout, layout.cell(tops[0])
 
 
-def on_wide(edge, wide, step):
-    """True where the edge bounds a part of the wide region: a point just beside its middle,
-    on one side or the other, lies inside that region."""
-    dx, dy = edge.dx(), edge.dy()
-    length = max(edge.length(), 1)
-    middle = db.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
-    for sign in (1, -1):
-        x = middle.x + round(sign * -dy * step / length)
-        y = middle.y + round(sign * dx * step / length)
-        if wide.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count():
-            return True
-    return False
+def on_wide(edge, wide_edges, run):
+    """True where more than the run of the edge lies on the boundary of a wide part."""
+    return (db.Edges([edge]) & wide_edges).length() > run
 
 
 def violations(region, space, width, run, dbu):
-    """Edge pairs closer than space, over a run longer than run, beside a line wider than width."""
+    """Edge pairs closer than space, beside a part of a line wider than width, over a run of that
+    part longer than run."""
     to_dbu = lambda value: int(round(value / dbu))
     half = to_dbu(width) // 2
-    wide = region.sized(-half).sized(half)
+    wide_edges = region.sized(-half).sized(half).edges()
     pairs = region.space_check(to_dbu(space), False, db.Metrics.Projection, None, to_dbu(run) + 1, None)
-    step = 2
-    return [pair for pair in pairs.each() if on_wide(pair.first, wide, step) or on_wide(pair.second, wide, step)]
+    return [pair for pair in pairs.each()
+            if on_wide(pair.first, wide_edges, to_dbu(run)) or on_wide(pair.second, wide_edges, to_dbu(run))]
 
 
 def check(path, rules):
@@ -105,7 +97,8 @@ def check(path, rules):
             more = f" and {len(found) - SHOWN} more" if len(found) > SHOWN else ""
             label = f"{prefix.replace('n', name[-1])}.{rule}"
             lines.append(f"{top.name} {label}: {len(found)} under {space} um beside a line wider than {width} um "
-                         f"over more than {run} um" + (f" at {places}{more}" if found else ""))
+                         f"over more than {run} um" + (f" at {places}{more}" if found else "")
+                         + ("" if region.count() else f" (no {name} shapes)"))
     return lines, total
 
 

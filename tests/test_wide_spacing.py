@@ -61,6 +61,7 @@ def test_known_answer_metal5_plates(tmp_path):
     assert sum(found.values()) == 1
     assert "M5.f: 1 under 0.6 um" in result.stdout
     assert "(15.47, 8.35)" in result.stdout
+    assert "M5.f: 1 under" in result.stdout and "(no Metal3 shapes)" in result.stdout
 
 
 @pytest.mark.parametrize("gap, expected", [(0.6, 0), (0.59, 1), (0.4, 1), (0.31, 1), (0.7, 0)])
@@ -82,6 +83,16 @@ def test_one_wide_line_is_enough_in_either_order(tmp_path, left, right, expected
     assert found["M5.f"] == expected
     # a 0.3 um space is legal under M5.e (0.24 um)
     assert found["M5.e"] == 0
+
+
+@pytest.mark.parametrize("line_start, expected", [(0.0, 1), (3.0, 0)])
+def test_wide_part_of_a_longer_edge(tmp_path, line_start, expected):
+    # A 12 um square whose right edge runs on as a 1 um arm to 40 um, beside a 1 um line 0.3 um
+    # away from line_start to 40 um. The merged edge is 40 um long and its middle lies on the
+    # arm; the square faces the line over 12 um (a place) or over 9 um (none).
+    boxes = [(METAL5, (0, 0, 12.0, 12.0)), (METAL5, (11.0, 12.0, 12.0, 40.0)),
+             (METAL5, (12.3, line_start, 13.3, 40.0))]
+    assert counts(run(tmp_path, boxes))["M5.f"] == expected
 
 
 def test_layer_and_rule_named(tmp_path):

@@ -42,11 +42,12 @@ held against the transistors.
 ## Results
 
 The figures were made by `.ci/run` in a clean clone of commit 892db9b with an empty HOME and
-nothing else running, on this machine (8 cores). Later commits change only documents. The
-verdict was SIGNOFF PASS for each of the three configurations: `signoff/bazel.toml` (40 of 40
-specification and own rows over the corners and mismatch samples, and both of its planted
-faults caught), `signoff/integrator1.toml` and `signoff/comparator.toml`. The script's last
-lines print `signoff/pending`, whose rows are the project's own open items.
+nothing else running, on this machine (8 cores). Later commits change documents, comments and
+the wide-line spacing check, and no circuit, layout, bench or configuration. The verdict was
+SIGNOFF PASS for each of the three configurations: `signoff/bazel.toml` (40 of 40 specification
+and own rows over the corners and mismatch samples, and both of its planted faults caught),
+`signoff/integrator1.toml` and `signoff/comparator.toml`. The script's last lines print
+`signoff/pending`, whose rows are the project's own open items.
 
 Each figure is labelled by what it was made on:
 - extracted integrator1 and comparator: the whole modulator in ngspice 45 with the IHP SG13G2
@@ -353,8 +354,9 @@ stopped on refp. Both the bench and the CI budget are listed in `signoff/pending
 ## Open items
 
 Every row not met and every part of the specification not built yet is listed in
-`signoff/pending` with its reason. Every row of the specification runs and is met. The
-modulator bench is over its CPU budget in both CI runs named above, the whole CI was over its
-budget in the run of commit ab7b11e and under it in the run of commit 892db9b, and no planted
-fault reaches comparator_mismatch_errors. Outside CI, `make crossings` on commit bc08718 met every row at the
-crossings of the specification's ranges (the note Crossings of the specification's ranges).
+`signoff/pending` with its reason. Every row of the specification runs and is met. The modulator
+bench is over its CPU budget in both CI runs named above, the whole CI was over its budget in
+the run of commit ab7b11e and under it in the run of commit 892db9b, and no planted fault
+reaches comparator_mismatch_errors. Outside CI, `make crossings` on commit bc08718, before
+integrator1's column pitch and Cr changed in 892db9b, met every row at the crossings of the
+specification's ranges (the note Crossings of the specification's ranges).
