@@ -337,8 +337,11 @@ side, so they stand for CPU time with the machine loaded.
 | signoff/integrator1.toml | DRC, LVS, extraction, 3 bench runs, planted fault | about 45 s (signoff's own times) | 4 min for DRC, LVS and extraction |
 | signoff/comparator.toml | DRC, LVS, extraction, 1 bench run, planted fault | about 34 s (signoff's own times) | 4 min for DRC, LVS and extraction |
 
-The budgets are those of the Bazel architecture (section Benches and rows), in CPU on one
-thread for a bench at one corner.
+The budgets are those of the Bazel architecture (section Benches and rows), in CPU on one thread
+for a bench at one corner. `.ci/run` on a clean clone of commit 3fc7bca, which after 892db9b
+changes only the wide-line spacing check and its tests, comments, the text of signoff/pending
+and documents, gave the same results table, integrator1 rows and verdicts in 31.7 minutes and
+128.5 CPU minutes, the modulator taking 23.8, 27.6 and 21.4 CPU minutes at tt, slow and fast.
 
 The three modulator runs take 65 of the 116 CPU minutes, and the doubler's 30 mismatch samples
 another 16. The modulator bench is 1.9 to 2.5 times the aim of 10 CPU minutes a corner. Its
